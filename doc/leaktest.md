@@ -1,0 +1,132 @@
+# Leakage test
+
+The integrator's leak p is measured with one DC test level C (1.2 mV differential at INP/INN). The sequencer steers the input mux and the DAC mux of the modulator and counts. In phase I the test level charges the integrator once every 32 cycles with the feedback zeroed, so it settles at
+
+    Y = C p^m / (1 - p^(m+1)),  m = 31
+
+plus the state offset s = vos A. In phase II the input is grounded and the test level becomes the DAC reference, signed by BIT, so every cycle moves the state one step of C towards zero. The count K is the number of steps until the comparator output changes. A second run with POL = 1 crosses the input mux in the charging cycles, so the integrator charges to -Y + s and phase II discharges it upwards with the same reference. The tester solves the two counts for p and the lumped offset.
+
+## Sequencer
+
+| Port | Direction | Meaning |
+|---|---|---|
+| CLK | in | modulator clock, high is phi1 |
+| RST_N | in | asynchronous reset, active low |
+| PD | in | power-down, asynchronous reset and clock gate |
+| TEST_START | in | a rising level starts a test |
+| POL | in | 0 charges to +Y, 1 to -Y |
+| CHARGE[2:0] | in | phase I lasts 2^(11 + CHARGE) cycles, 0 skips it |
+| DOUT | in | buffered comparator bit |
+| SEL_IN[1:0] | out | input mux code, 00 straight, 01 crossed, 10 grounded |
+| SEL_REF[1:0] | out | DAC mux code, 00 reference, 01 analog ground, 10 test level |
+| K[9:0] | out | count, 0 outside phase II and DONE |
+| K_OVF | out | phase II reached 1023 without a crossing |
+| DONE | out | run finished, held until the next TEST_START |
+| FIRST | out | bit 0 of phase II |
+
+Every register runs from CLK through a latch-and-AND clock gate (the kit's sg13g2_lgcp_1 in synthesis) that is closed while PD is high. PD and RST_N reset every register asynchronously, so in power-down the outputs are 00/00 with DONE, K_OVF, K and FIRST at 0, and no flip-flop sees a rising clock edge. The state machine, DOUT sampling and SEL_IN change on the falling edge of CLK. SEL_REF is registered on the rising edge from the state, so it changes only while CLK is high and SEL_IN only while CLK is low. TEST_START is taken on a falling edge in normal mode or after DONE, and ignored during a run. A level held high counts as one start.
+
+## Cycle numbering
+
+Cycle n starts at the rising edge of CLK. The comparator strobes the state y[n] at that edge, phi1 samples the input mux output x[n], and phi2 gives y[n+1] = p y[n] + (Cs/Ci)(x[n] - d[n]). The model and the transistor benches use these rules:
+
+- TEST_START is sampled at the falling edge of the last normal cycle. The next cycle is cycle 0 of phase I, or bit 0 of phase II when CHARGE = 0.
+- Phase I runs cycles c = 0 to 2^(11 + CHARGE) - 1. Cycle c takes the test level (SEL_IN 00, or 01 for POL = 1) when c is a multiple of 32, VCM otherwise (SEL_IN 10). SEL_REF is 01 in every phase I cycle. The last charging cycle is therefore followed by exactly 31 grounded cycles.
+- The charged state is y at the strobe of phase II cycle 0, after the last phase I charge transfer.
+- Phase II cycle j has SEL_IN 10 and SEL_REF 10. Bit j is the strobe at its rising edge, and the sequencer samples it at its falling edge. Bit 0 is stored as FIRST.
+- K is the index j of the first bit that differs from bit 0. The state at bit K has had exactly K discharge steps, those of cycles 0 to K - 1. The phi2 of cycle K still applies one more step, which no count includes.
+- DONE rises at the falling edge of cycle K. SEL_IN returns to 00 for cycle K + 1 and SEL_REF at its rising edge.
+- If bit 1023 still equals bit 0, K = 1023 with K_OVF and DONE set at the falling edge of cycle 1023. A crossing at exactly bit 1023 gives K = 1023 without K_OVF, which the solver refuses all the same.
+
+A bench that presets the integrator for CHARGE = 0 must write the state after the phi2 of the cycle whose falling edge takes TEST_START, because that cycle is still a normal conversion.
+
+Phase I must be long enough for the start state to die out, as p^N with N = 2^(11 + CHARGE). Starting from the offset state that the trim search leaves, the charged state misses Y by Y p^N, so we use the smallest CHARGE with Y p^N < C/4, a quarter of a count.
+
+| p | CHARGE | N |
+|---|---|---|
+| 0.99 to 0.998 | 1 | 4096 |
+| 0.999 | 2 | 8192 |
+| 0.9995 | 3 | 16384 |
+| 0.9998 | 4 | 32768 |
+| 0.9999 | 6 | 131072 |
+
+## Solver
+
+For a run that starts from +-Y + s and ends at the comparator threshold Vc, with k the crossing index:
+
+    Y p^k+ - C (1 - p^k+)/(1 - p) = Vc - s
+    -Y p^k- + C (1 - p^k-)/(1 - p) = Vc - s
+
+The solver takes the difference of the two left sides, scans it for sign changes on a logarithmic grid of 1 - p over (0.99, 0.99999), and bisects each one. The lumped offset (Vc - s) follows from either equation. It is printed as the output-referred value and as the input-referred residual -(Vc - s)(1 - p), which equals the OTA offset vos when the comparator threshold is small. A pair is refused with a message and exit code 1 when:
+
+- either count is 1023, or K_OVF was set,
+- no p in (0.99, 0.99999) fits,
+- the fitted charged state Y + |Vc - s| exceeds the 0.4 V linear range, which removes (600, 600) at Y = 731 mV and (31, 1023) at Y = 633 mV.
+
+A scan of the pairs up to 1022 (every third k+ against every fifth k-) found a single sign change for p in (0.5, 1 - 1e-8), so the bracket normally holds one root, and a test repeats this on a coarser grid. Should a different level or m give two, the solver keeps the one whose charged state lies inside the linear range, and refuses the pair when both or neither do, because the counts alone can't tell them apart. The lower end of the bracket is reached at k+ = k- = 3 (p = 0.99112), and (2, 2) is refused. Valid counts never reach the upper end.
+
+Whole counts limit the accuracy. In the tests, with offsets up to the size of Y, the fitted 1 - p is within 25 % below p = 0.998 (runs of 1 to 10 counts), 5 % up to 0.9995 and 2 % above, and the lumped offset within half a test level.
+
+## Trim search
+
+The tester nulls the offset before the two runs. It runs the test with a zero level, where the integrator charges to s - Vc alone and phase II never crosses (K_OVF). FIRST then gives the sign of the residual. The search sets the nine trim bits from the MSB down, which ends on the last code before the residual changes sign. That code and its neighbour across zero are then run at both polarities, and the one with the smaller |k+ - k-| is kept. Any run whose FIRST does not match POL (1 for POL = 0, 0 for POL = 1) is rejected, because its charged state has the wrong sign.
+
+## Model
+
+The model is a real-number SystemVerilog module with the digital pins of the modulator and real inputs INP, INN, VREFP and VREFN. At each rising CLK edge it strobes BIT = (y > VCMP) and holds the input mux output, and at each falling edge it applies
+
+    y = P y + GAIN (x - d + VOS) + noise
+
+where d is the DAC mux output times (2 BIT - 1). The offset enters every cycle, so with no input the state settles at s = VOS GAIN / (1 - P) = vos A. PD resets y to 0.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| P | 0.999 | leak |
+| VOS | 0 | input-referred integrator offset, V |
+| VCMP | 0 | comparator threshold Vc, V |
+| GAIN | 1 | Cs/Ci |
+| NOISE_SIGMA | 0 | kT/C noise per cycle, V (seeded $dist_normal) |
+| Y0 | 0 | state at time zero, V |
+| SEED | 1 | noise seed |
+
+The model counts every SEL_IN change in phi1 and every SEL_REF change in phi2, and the logic bench requires both counts to be zero.
+
+## Commands
+
+| Task | Command |
+|---|---|
+| leakage test on the model | `python3 model/run.py leaktest [--p 0.999] [--vos 20e-6] [--vcmp 0] [--charge 2]` |
+| one model run | `python3 model/run.py run --pol 0 --charge 0 --y0 0.0569` |
+| solver | `PYTHONPATH=tester python3 -m pavleak_tester.solve KP KN` |
+| cosim image | `python3 model/build_cosim.py` |
+| logic bench, reset test | `python3 tests/logic/run_logic.py bench`, `... reset` |
+
+The leakage test starts both runs from the offset state s that the trim search leaves. Model runs write only into build/model/.
+
+## Model counts
+
+These are from the model, run with the commands above on 2026-12-23 (no noise, Cs/Ci = 1, vos = 20 uV unless stated).
+
+| p | CHARGE | k+ | k- | fitted p | residual offset |
+|---|---|---|---|---|---|
+| 0.999, vos = 0 | 2 | 31 | 31 | 0.9990226 | 0.0 uV |
+| 0.999 | 2 | 48 | 14 | 0.9990182 | 20.04 uV |
+| 0.9995 | 3 | 95 | 28 | 0.9995013 | 20.05 uV |
+| 0.9998 | 4 | 238 | 71 | 0.9998006 | 19.98 uV |
+| 0.9998, Vc = 3 mV | 4 | 235 | 73 | 0.9998000 | 19.44 uV |
+| 0.9999, vos = 2 uV | 6 | 324 | 291 | 0.9999001 | 1.98 uV |
+
+## Sequencer in ngspice
+
+The transistor benches run the sequencer through d_cosim with Icarus. The image must be built first with `python3 model/build_cosim.py`, which writes build/cosim/pavleak_seq.vvp when it is missing or older than the RTL. A deck includes the rig and instantiates it:
+
+    .include ../benches/seq_cosim.inc
+    xseq CLK RST_N PD TEST_START POL CHARGE2 CHARGE1 CHARGE0 DOUT
+    + SEL_IN1 SEL_IN0 SEL_REF1 SEL_REF0 DONE K_OVF FIRST VDDD VSS seq_rig
+
+Inputs pass adc bridges with one threshold at VDDD/2. The outputs change 50 ns after the CLK edge that clocks them, so that the clock generator has closed every phase of the half cycle before, and each control output enters the circuit through an sg13g2_buf_1 on VDDD. K is not a pin. It leaves on the internal nodes K9 to K0 at 0 V or 1 V, and a deck reads it as
+
+    let kcount = (v(xseq.k9) gt 0.5)*512 + (v(xseq.k8) gt 0.5)*256 + ... + (v(xseq.k0) gt 0.5)
+    meas tran k find kcount at=TEND
+
+The rig was checked with CLK from a pulse source through 1 kohm and DOUT from a pulse, at tt, slow, slow_cold and fast. With CHARGE = 0 and DOUT falling before the seventh bit it read K = 6, FIRST = 1 and DONE = 1, with SEL_IN1 rising 51 ns after the CLK edge. With PD high from time zero every output read 0.
