@@ -80,11 +80,25 @@ end
 """
 
 
+def cosim_rig():
+    # ngspice lowers the case of a sim_args path, so the image is linked into the run folder under a plain name.
+    image = ROOT / "build" / "cosim" / "pavleak_seq.vvp"
+    if not image.exists():
+        raise BenchError(f"no {image}: run python3 model/build_cosim.py first")
+    link = Path(os.environ["SIGNOFF_DIR"]) / "sequencer.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    text = (ROOT / "benches" / "seq_cosim.inc").read_text()
+    if "$ROOT/build/cosim/pavleak_seq.vvp" not in text:
+        raise BenchError("benches/seq_cosim.inc no longer names the sequencer image as expected")
+    return text.replace("$ROOT/build/cosim/pavleak_seq.vvp", "./sequencer.vvp")
+
+
 def count_body(code, state, polarity):
     return f"""
 .param tclk=1u thigh=0.5u tedge=0 pdinit=0 vin={TEST_LEVEL / 0.25:.9f} refhalf=0 speed=1 code={code}
 .include {ROOT}/benches/rig.inc
-.include {ROOT}/benches/seq_cosim.inc
+{cosim_rig()}
 
 * SEQUENCER
 * TEST_START is high from the start with CHARGE = 0, so the first falling edge enters phase II directly.
@@ -128,7 +142,8 @@ def simulate(name, text):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
-           if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted|interrupted due to error", line)]
+           if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted|interrupted due to error|Unable to open|"
+                     r"unknown subckt|no such", line)]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name}: {bad[:1] or done.returncode}; see {path.with_suffix('.log')}")
     return log
@@ -156,8 +171,15 @@ def fit_leak(pairs):
 # TRIM
 
 def best_trim_code():
-    from benches import trim
-    return trim.best_code()
+    """The trim bench's own search, run here on the corner's nominal devices."""
+    lines = (ROOT / "benches" / "trim.sp").read_text().splitlines()
+    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    log = simulate("trim", deck("trim search at the corner", body))
+    code = int(values(log, "best_code")[-1])
+    if not 0 <= code <= 511:
+        raise BenchError(f"the trim search gave no code (best_code = {code})")
+    print(f"trim_residual_uv = {values(log, 'residual_uv')[-1]:.3f}")
+    return code
 
 
 def main():

@@ -68,3 +68,47 @@ column says what was run.
      - high
      - The clock generator and the sequencer gate CLK off in PD.
      - ipd at fast and 105 C with CLK toggling (the sequencer's cells are not in it yet, see signoff/pending).
+   * - R10
+     - A sign search of the trim can leave a whole step (50 uV) of offset. At 60 dB and 105 C the POL = 1 run
+       then enters phase II above the threshold, its first bit is 1, the counts are 73 and 12, and the solver
+       returns p = 0.99927 instead of 0.9990 with none of its refusals applying.
+     - high
+     - The tester's trim search compares the final code with its neighbour across zero and keeps the one with
+       the smaller count mismatch. The sequencer reports the first bit of phase II (FIRST), and the tester
+       rejects a run whose first bit does not match POL. The transistor trim bench keeps the least offset of
+       the final code and its neighbours.
+     - tests/test_trim_search.py; the trim bench (offset_trimmed).
+   * - R11
+     - PD during a test only gated the sequencer's clock, so after wake-up the modulator stayed in phase I with
+       SEL_REF = 01, and a PD in phase II resumed the count from a reset integrator and reported a false K.
+     - high
+     - PD resets the sequencer asynchronously to normal mode, with SEL_IN and SEL_REF at 00 and DONE cleared.
+     - Logic bench cases for PD during phase I and during phase II.
+   * - R12
+     - With a zero test level (a trim bit) phase II never crosses, K saturates, and DONE never rises, so a
+       tester that waits for DONE hangs on the first trim bit.
+     - medium
+     - Saturation of K sets K_OVF and DONE and ends phase II as a bit change does.
+     - Logic bench case with a zero test level.
+   * - R13
+     - Folded-cascode gain rises by about 8 dB from 105 C to -40 C and by 2 to 5 dB more in slow mode. An OTA
+       that just meets 60 dB at slow can reach 78 dB at fast in slow mode, where the charged state is 535 mV,
+       and no row held the upper bound.
+     - medium
+     - A project row ota_gain_max holds the greatest gain over +-0.4 V at 74 dB at every corner and both
+       speeds.
+     - ota_gain_max (signoff/pending lists it while it is missed).
+   * - R14
+     - The trim range shrinks by about 28 % in slow mode, because the pair's gm/ID rises there, so a trim sized
+       for +-6 mV in fast mode covers only +-4.3 mV in slow mode.
+     - medium
+     - The trim benches report the worst of both speeds: the range at its smallest and the step at its
+       largest.
+     - trim_range and trim_step.
+   * - R15
+     - Neither phase I nor the crossed input is run on transistors, so a drive cell that decodes SEL_IN = 01 as
+       straight passes every row, while on silicon k- repeats k+.
+     - medium
+     - The drive's decode of every SEL_IN, SEL_REF and BIT state is checked on transistors (drive_decode). A
+       whole-circuit bench that runs 33 phase I cycles at each POL against the model is not built yet.
+     - drive_decode; the phase I bench is in signoff/pending.

@@ -1,0 +1,53 @@
+.subckt pavleak_cmfb OUTP OUTN CMC VCM VBCM P1 P1B P2 P2B PD PDB VDDA VSS
+
+* PRESET
+* PRE is asserted by PD and held for about 0.4 us after release, while the bias settles, so the sense
+* caps store VCM - VBCM only once VBCM has reached its working level. A slow charge of DLY sets the
+* time. A latch on the phases would do the same, but it holds either state in a static phase, and op
+* then settles it halfway.
+xdch DLY PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ empties DLY in PD
+xden DS PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ stops the charge path in PD
+xdsl DLY VSS DS VDDA sg13_lv_pmos w=0.15u l=32u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ weak source of a few nA, charges DLY once in 0.2 to 0.7 us
+xdcp DLY VSS cap_cmim w=8.1u l=8.1u $ 100 fF timing cap
+xpre PRE DLY VDDA VSS sg13g2_inv_1
+xpreb PREB PRE VDDA VSS sg13g2_inv_1
+
+* SENSE CAPS
+xcsp OUTP CMC cap_cmim w=8.1u l=8.1u $ 100 fF, bottom plate on the output
+xcsn OUTN CMC cap_cmim w=8.1u l=8.1u $ 100 fF, bottom plate on the output
+xpsp OUTP VSS cparasitic c=10f $ bottom-plate estimate, 10 % of the MIM
+xpsn OUTN VSS cparasitic c=10f $ bottom-plate estimate, 10 % of the MIM
+
+* REFRESH CAPS
+* Charged to VCM - VBCM in P2 and laid across the outputs and CMC in P1, so phi2 sees the sense caps alone.
+xcrp RP RI cap_cmim w=5.72u l=5.72u $ 50 fF, a third of the error moves per refresh
+xcrn RN RI cap_cmim w=5.72u l=5.72u $ 50 fF
+xprp RP VSS cparasitic c=5f $ bottom-plate estimate
+xprn RN VSS cparasitic c=5f $ bottom-plate estimate
+xpri RI VSS cparasitic c=3f $ top plates and their switches
+
+* REFRESH SWITCHES
+xn1 RP P1 OUTP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
+xp1 RP P1B OUTP VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
+xn2 RN P1 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
+xp2 RN P1B OUTN VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
+xn3 RI P1 CMC VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 100 fF only
+xp3 RI P1B CMC VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 100 fF only
+xn4 RP P2 VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
+xp4 RP P2B VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
+xn5 RN P2 VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
+xp5 RN P2B VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
+xn6 RI P2 VBCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 100 fF only
+xp6 RI P2B VBCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 100 fF only
+
+* PRESET SWITCHES
+xn7 OUTP PRE VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ holds the output near VCM against the OTA
+xp7 OUTP PREB VCM VDDA sg13_lv_pmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ holds the output near VCM against the OTA
+xn8 OUTN PRE VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ holds the output near VCM against the OTA
+xp8 OUTN PREB VCM VDDA sg13_lv_pmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ holds the output near VCM against the OTA
+xn9 CMC PRE VBCM VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ CMC to its nominal level
+xp9 CMC PREB VBCM VDDA sg13_lv_pmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ CMC to its nominal level
+
+* WIRE LOADS
+xcwc CMC VSS cparasitic c=5f $ CMC route to the OTA folding sources
+.ends pavleak_cmfb

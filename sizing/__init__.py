@@ -1,0 +1,1 @@
+"""gm/ID sizing of the analog cells."""
