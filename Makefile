@@ -39,6 +39,9 @@ solve:
 	@test -n "$(KP)" -a -n "$(KN)" || { echo "solve: give KP=.. KN=.." >&2; exit 2; }
 	PYTHONPATH=tester $(PYTHON) -m pavleak_tester.solve $(KP) $(KN)
 
+kcount-negative: cosim
+	signoff sim $(CONFIG) kcount_negative --corner tt -j 1 --out build/kcount_negative
+
 # CHECKS
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -46,6 +49,7 @@ pytest:
 signoff: cosim
 	signoff run $(CONFIG)
 
-test: pytest signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# The pending list is printed whatever the verdict, and the verdict decides the exit code.
+test: pytest cosim
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status

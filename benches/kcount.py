@@ -168,6 +168,15 @@ def fit_leak(pairs):
     return float(slope), float(intercept)
 
 
+def charge_setting(p):
+    """The least CHARGE whose phase I leaves the start state below a quarter of the test level."""
+    charged = TEST_LEVEL * p ** 31 / (1 - p ** 32)
+    for charge in range(1, 8):
+        if charged * p ** (2 ** (11 + charge)) < TEST_LEVEL / 4:
+            return charge
+    raise BenchError(f"p = {p} needs a longer phase I than CHARGE = 7 gives")
+
+
 # TRIM
 
 def best_trim_code():
@@ -198,7 +207,9 @@ def main():
     print(f"p = {p:.7f}")
     print(f"vos_uv = {vos * 1e6:.3f}")
 
-    full = run_test(p=p, vos=vos, level=TEST_LEVEL, pol=arguments.polarity, charge=1,
+    charge = charge_setting(p)
+    print(f"charge = {charge}")
+    full = run_test(p=p, vos=vos, level=TEST_LEVEL, pol=arguments.polarity, charge=charge,
                     workdir=Path(os.environ["SIGNOFF_DIR"]) / "model")
     charged = full["charged_state"]
     model = run_test(p=p, vos=vos, level=TEST_LEVEL, pol=arguments.polarity, charge=0, y0=charged,

@@ -2,6 +2,10 @@
 * A deck sets tclk, thigh (the high phase, phi1), tedge (the clock edge that PD is released on), pdinit (1 to
 * start in power-down), vin (input in FS), refhalf (VREFP - VCM), speed, code and the select levels.
 
+* The operating point in power-down fails at -40 C without a shunt on every node, since whole branches are cut
+* off there and leak almost nothing. The 1 Tohm shunt draws 0.55 pA from a node at VCM.
+.option rshunt=1e12
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

@@ -53,3 +53,13 @@ def test_values_refuses_a_missing_figure():
 def test_values_refuses_a_garbled_figure():
     with pytest.raises(ValueError):
         kcount.values("sample = 1.5e-0x1\n", "sample")
+
+
+@pytest.mark.parametrize("p, charge", [(0.995, 1), (0.999, 2), (0.9995, 3), (0.9998, 4), (0.9999, 6)])
+def test_charge_setting_follows_the_leak(p, charge):
+    assert kcount.charge_setting(p) == charge
+
+
+def test_charge_setting_refuses_a_leak_too_small_for_phase_one():
+    with pytest.raises(kcount.BenchError):
+        kcount.charge_setting(0.999999)
