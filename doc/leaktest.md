@@ -130,3 +130,23 @@ Inputs pass adc bridges with one threshold at VDDD/2. The outputs change 50 ns a
     meas tran k find kcount at=TEND
 
 The rig was checked with CLK from a pulse source through 1 kohm and DOUT from a pulse, at tt, slow, slow_cold and fast. With CHARGE = 0 and DOUT falling before the seventh bit it read K = 6, FIRST = 1 and DONE = 1, with SEL_IN1 rising 51 ns after the CLK edge. With PD high from time zero every output read 0.
+
+## Negative polarity on transistors
+
+One negative-polarity phase II was run on the schematic at tt (`make kcount-negative`, which is
+`signoff sim signoff/pavleak.toml kcount_negative --corner tt`) on 2026-12-23, with the count bench as it stood
+before phase I was sized to the leak (the model's charged state then came from CHARGE = 1). The trim search of
+that run chose code 256, with 14.9 uV left.
+
+| Figure | Value |
+|---|---|
+| p from the leak transient | 0.9995130 |
+| input-referred offset from the leak transient | -13.5 uV |
+| charged state from the model, POL = 1 | -90.0 mV |
+| FIRST on transistors | 0 (expected 0 for POL = 1) |
+| K on transistors | 75 |
+| K of the model from the same state | 75 |
+
+The run discharged upwards and ended with DONE, so the crossed input of phase I and the signed test reference of
+phase II (R1 of the design review) work together on transistors. A positive run at tt from the same bench
+version, with the code set to 256 instead of searched, gave K = 34 on transistors against 35 for the model.
