@@ -19,7 +19,35 @@ fits p and the residual offset from the counts of both polarities.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic netlists (no layout is drawn), from `signoff run signoff/pavleak.toml` in a
+clean clone of commit cd5aa0c on 2026-12-24 unless the row says otherwise. The full lists of corners and project
+rows are in build/signoff/pavleak/spec/table.md after a run.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| ota_gain, least OTA gain over +-0.4 V | >= 60 dB | 60.6 dB | slow, fast mode | schematic | met |
+| ota_gain_max (project row), greatest gain | <= 74 dB | 72.3 dB | fast, fast mode | schematic | met |
+| ota_settle, 0.1 % settling of the largest step | <= 400 ns | 337 ns | slow | schematic | met |
+| ota_pm, differential loop phase margin | >= 60 deg | 78.0 deg | fast, fast mode | schematic | met |
+| cm_pm, common-mode loop phase margin | >= 45 deg | 83.3 deg | fast, fast mode | schematic | met |
+| trim_range, offset nulled each way | >= 6 mV | 6.65 mV | slow_cold | schematic | met |
+| trim_step (project row), largest step between codes | <= 50 uV | 48.9 uV | slow | schematic | met |
+| offset_trimmed, residual at the best code, 8 samples | <= 30 uV | 26.4 uV | slow, sample 7 | schematic | met |
+| conversion_tt, 128-bit mean at -0.5, 0, +0.5 FS | <= 2 %FS | 0 %FS | tt | schematic | met |
+| conversion, same at every corner | <= 2 %FS | 0 %FS | every corner | schematic | met |
+| wake_fast, release to first valid decision | <= 2 us | 1.52 us at tt on a falling-edge release; no valid decision within 6 us at the other corners and edges | tt edge 0 | schematic | unmet, pending |
+| wake_slow (stretch) | <= 20 us | no valid decision within 48 us | every corner | schematic | unmet |
+| idd_fast, VDDA current converting | <= 40 uA | 19.6 uA | tt | schematic | met |
+| ipd, power-down current of both supplies | <= 500 nA | 289 nA, without the sequencer's cells | fast, 105 C | schematic | met |
+| kcount, count against the model | <= 3 | KCOUNT_WORST | KCOUNT_WHERE | schematic and model | KCOUNT_STATUS |
+| model_mean, model against transistors | <= 1.6 %FS | not built | | | pending |
+| model_sndr (stretch) | >= 60 dB | not built | | | pending |
+| logic_bench, failures | 0 | 0 | | Icarus | met |
+| logic_reset, unknown outputs | 0 | 0 | | Icarus | met |
+| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not built | | | pending |
+
+The leakage test on the model (`make leaktest`, p = 0.999, 20 uV of residual offset) gives k+ = 48 and k- = 14,
+which the solver turns back into p = 0.9990182 and 20.0 uV.
 
 ## Commands
 

@@ -44,7 +44,29 @@ and phase II at both polarities with a 1.2 mV test level, and hands the counts t
 
 ## Performance
 
-PERFORMANCE_TABLE
+Figures from the schematic at the CI corners (tt; ss 1.08 V 105 C; ss 1.08 V -40 C; ff 1.32 V -40 C). The worst
+column comes from `signoff run` in a clean clone of commit cd5aa0c on 2026-12-24. The typical column comes from
+the same run where the row is held at tt alone, and otherwise from `signoff sim` of the same netlists at tt on
+2026-12-23. The README's table lists every row with its limit and status.
+
+| Quantity | Typical | Worst | Worst at |
+|---|---|---|---|
+| OTA DC gain over +-0.4 V, fast mode | 67.6 dB | 60.6 to 72.3 dB | slow and fast |
+| Differential loop phase margin | 80.8 deg | 78.0 deg | fast |
+| Common-mode loop phase margin | 83.6 deg | 83.3 deg | fast |
+| Integrator settling to 0.1 %, 0.375 V step | 266 ns | 337 ns | slow |
+| Trim range, each direction | 9.8 mV | 6.65 mV | slow_cold |
+| Largest trim step | 35.3 uV | 48.9 uV | slow |
+| Residual offset at the best code, 8 samples | 19.8 uV | 26.4 uV | slow |
+| 128-bit mean error at -0.5, 0, +0.5 FS | 0 %FS | 0 %FS | every corner |
+| VDDA current, fast mode, converting | 19.6 uA | | tt |
+| Power-down current, both supplies, CLK running | | 289 nA | ff 1.32 V 105 C |
+| Comparator offset sigma | 3.4 mV | | tt, 16 samples |
+| Wake to the first valid decision, fast mode | 1.52 us (falling-edge release) | unmet | see signoff/pending |
+
+The output common mode settles about 10 mV from VCM, which fails the 10 mV condition of the wake row at most
+corners. Noise is not simulated: ngspice's transient is noiseless, and the kT/C estimate of the plan
+(4kT/Cs, 129 uV per cycle differentially with Cs = 1 pF) is not yet in the model.
 
 ## Blocks
 
