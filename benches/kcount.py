@@ -17,9 +17,6 @@ TEST_LEVEL = 1.2e-3
 CYCLE_CAP = 320
 LEAK_START = 0.15
 LEAK_CYCLES = 30
-# Out of power-down, the operating point at ss -40 C fails with the rig's 1 Tohm shunt and passes with 1 Gohm.
-# The shunt lowers the OTA's gain by about 2 %, and p is measured with it, so the count comparison holds.
-SHUNT = ".option rshunt=1e9"
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
 
@@ -55,7 +52,6 @@ def leak_body(code, state):
     return f"""
 .param tclk=1u thigh=0.5u tedge=0 pdinit=0 vin=0 refhalf=0 speed=1 code={code}
 .include {ROOT}/benches/rig.inc
-{SHUNT}
 
 * FEEDBACK AND INPUT ZEROED
 vsi1 si1_s 0 {{vddd}}
@@ -102,7 +98,6 @@ def count_body(code, state, polarity):
     return f"""
 .param tclk=1u thigh=0.5u tedge=0 pdinit=0 vin={TEST_LEVEL / 0.25:.9f} refhalf=0 speed=1 code={code}
 .include {ROOT}/benches/rig.inc
-{SHUNT}
 {cosim_rig()}
 
 * SEQUENCER
@@ -235,6 +230,8 @@ def main():
     print(f"first_bit = {first}")
     if not done:
         raise BenchError(f"phase II did not end within {CYCLE_CAP} cycles (K = {count})")
+    if first != 1 - arguments.polarity:
+        raise BenchError(f"phase II started with bit {first}, so the state had the wrong sign for POL = {arguments.polarity}")
     print(f"k_error = {abs(count - model['k'])}")
 
 

@@ -39,7 +39,7 @@ rows are in build/signoff/pavleak/spec/table.md after a run.
 | wake_slow (stretch) | <= 20 us | no valid decision within 48 us | every corner | schematic | unmet |
 | idd_fast, VDDA current converting | <= 40 uA | 19.6 uA | tt | schematic | met |
 | ipd, power-down current of both supplies | <= 500 nA | 289 nA, without the sequencer's cells | fast, 105 C | schematic | met |
-| kcount, count against the model | <= 3 | KCOUNT_WORST | KCOUNT_WHERE | schematic and model | KCOUNT_STATUS |
+| kcount, count against the model | <= 3 | 1 at tt, slow and fast; the bench does not run at slow_cold | tt, slow, fast | schematic and model | pending |
 | model_mean, model against transistors | <= 1.6 %FS | not built | | | pending |
 | model_sndr (stretch) | >= 60 dB | not built | | | pending |
 | logic_bench, failures | 0 | 0 | | Icarus | met |
