@@ -16,10 +16,10 @@ def expected(state):
     ph1, ph1d, ph2, ph2d, bit, si1, si0, sr1, sr0, pd = (state[name] for name in INPUTS)
     run = 1 - pd
     out = {
-        "e1r": ph1 & run,
+        "e1r": ph1 | pd,
         "e1s": ph1d & run & (1 - si1) & (1 - si0),
         "e1x": ph1d & run & (1 - si1) & si0,
-        "e1g": ph1d & run & si1,
+        "e1g": (ph1d & si1) | pd,
         "e2v": ph2 & run,
         "e2ra": ph2d & run & (1 - sr1) & (1 - sr0) & bit,
         "e2rb": ph2d & run & (1 - sr1) & (1 - sr0) & (1 - bit),

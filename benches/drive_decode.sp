@@ -7,6 +7,7 @@ vddd vddd 0 dc {vddd}
 * INPUT COUNTER
 * Each input is one bit of a binary count with 40 ns per state, so 1024 states cover every combination of
 * the phases, BIT, both codes and PD. Edges start 5 ns into a state and the state is read at its end.
+* PD is the one inverted bit, so the run starts in power-down, where every node has a DC path.
 vb0 s0 0 pulse(0 {vddd} 45n 2n 2n 38n 80n)
 vb1 s1 0 pulse(0 {vddd} 85n 2n 2n 78n 160n)
 vb2 s2 0 pulse(0 {vddd} 165n 2n 2n 158n 320n)
@@ -16,7 +17,7 @@ vb5 s5 0 pulse(0 {vddd} 1285n 2n 2n 1278n 2560n)
 vb6 s6 0 pulse(0 {vddd} 2565n 2n 2n 2558n 5120n)
 vb7 s7 0 pulse(0 {vddd} 5125n 2n 2n 5118n 10240n)
 vb8 s8 0 pulse(0 {vddd} 10245n 2n 2n 10238n 20480n)
-vb9 s9 0 pulse(0 {vddd} 20485n 2n 2n 20478n 40960n)
+vb9 s9 0 pulse({vddd} 0 20485n 2n 2n 20478n 40960n)
 r0 s0 ph1 1k
 r1 s1 ph1d 1k
 r2 s2 ph2 1k

@@ -5,7 +5,7 @@
 * Own gates instead of library cells, because a library inverter leaks about 7 nA at ff 1.32 V 105 C and this
 * block shares 100 nA with the clock generator. Every output that sits low in PD has a 0.5u pull-up, which
 * leaks about a tenth of a 0.13u device per width. Only the opening edges are timing critical, and those are
-* pulled by the NMOS of each inverter and the PMOS of each NAND.
+* pulled by the NMOS of each inverter and the PMOS stack of each gate.
 
 * CODE DECODE
 xnpdb PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static gate, narrow for leakage
@@ -28,13 +28,14 @@ xptst1 PTST R1B VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.6
 xptst0 TST SEL_REF0 PTST VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NOR2 stack, static
 
 * E1R, RIGHT PLATES TO VCM
-* The phase sits at the top of each NAND stack, next to the output, because it is the input that arrives last.
-xn1ra E1RB PH1 N1R VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND2 stack
-xn1rb N1R PDB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND2 stack
-xp1ra E1RB PH1 VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives two 1.5u PMOS gates
-xp1rb E1RB PDB VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND2 pull-up
+* E1R is also held high in PD, together with E1G, so both plates of Cs sit at VCM and no node of the
+* sampling network floats while the clock is gated.
+xn1ra E1RB PH1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NOR2 pull-down
+xn1rb E1RB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static input, narrow for leakage
+xp1ra E1RB PH1 P1R VDDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NOR2 stack, phase next to the output; two 2u in series pull the opening edge as one 1u did
+xp1rb P1R PD VDDD VDDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NOR2 stack
 xn1ro E1R E1RB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ light load, two 1.5u NMOS gates
-xp1ro E1R E1RB VDDD VDDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low in PD, long pull-up for leakage; closing edge is not timing critical
+xp1ro E1R E1RB VDDD VDDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ closing edge is not timing critical
 
 * E1S, STRAIGHT INPUT
 xn1sa E1SB PH1D N1S1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND4 stack
@@ -61,12 +62,12 @@ xn1xo E1X E1XB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xp1xo E1X E1XB VDDD VDDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as E1S
 
 * E1G, GROUNDED INPUT
-xn1ga E1GB PH1D N1G1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND3 stack, codes 10 and 11
-xn1gb N1G1 PDB N1G2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND3 stack
-xn1gc N1G2 SEL_IN1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND3 stack
-xp1ga E1GB PH1D VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as E1S
-xp1gb E1GB PDB VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND3 pull-up
-xp1gc E1GB SEL_IN1 VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND3 pull-up
+xn1ga E1GB PH1D N1G1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ AOI21 stack, codes 10 and 11
+xn1gc N1G1 SEL_IN1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ AOI21 stack
+xn1gb E1GB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds E1G high in PD, narrow for leakage
+xp1ga E1GB PH1D P1G VDDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ phase next to the output, in series with the PD device
+xp1gc E1GB SEL_IN1 P1G VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static input
+xp1gb P1G PD VDDD VDDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ AOI21 stack
 xn1go E1G E1GB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as E1S
 xp1go E1G E1GB VDDD VDDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as E1S
 

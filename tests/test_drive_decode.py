@@ -60,6 +60,16 @@ def test_enable_left_on_in_power_down_fails(tmp_path):
     assert drive_decode.count_failures(table) == (256, 1024)
 
 
+def test_sampling_plates_left_floating_in_power_down_fail(tmp_path):
+    rows = ideal_rows()
+    for row in rows:
+        if row["pd"]:
+            row["e1g"], row["e1gb"] = 0.0, SUPPLY
+    table = drive_decode.read_table(write_table(tmp_path / "float.txt", rows))
+    # Both E1G and E1GB are wrong in each of the 512 PD states
+    assert drive_decode.count_failures(table) == (1024, 1024)
+
+
 def test_missing_state_counts_once(tmp_path):
     rows = ideal_rows()[:-1]
     table = drive_decode.read_table(write_table(tmp_path / "short.txt", rows))
