@@ -32,8 +32,8 @@ xptst0 TST SEL_REF0 PTST VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps
 * sampling network floats while the clock is gated.
 xn1ra E1RB PH1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NOR2 pull-down
 xn1rb E1RB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static input, narrow for leakage
-xp1ra E1RB PH1 P1R VDDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NOR2 stack, phase next to the output; two 2u in series pull the opening edge as one 1u did
-xp1rb P1R PD VDDD VDDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NOR2 stack
+xp1ra E1RB PH1 P1R VDDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NOR2 stack, phase next to the output
+xp1rb P1R PD VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NOR2 stack, off in PD, so narrow for leakage
 xn1ro E1R E1RB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ light load, two 1.5u NMOS gates
 xp1ro E1R E1RB VDDD VDDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ closing edge is not timing critical
 
@@ -67,7 +67,7 @@ xn1gc N1G1 SEL_IN1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xn1gb E1GB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds E1G high in PD, narrow for leakage
 xp1ga E1GB PH1D P1G VDDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ phase next to the output, in series with the PD device
 xp1gc E1GB SEL_IN1 P1G VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static input
-xp1gb P1G PD VDDD VDDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ AOI21 stack
+xp1gb P1G PD VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ AOI21 stack, off in PD, so narrow for leakage
 xn1go E1G E1GB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as E1S
 xp1go E1G E1GB VDDD VDDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as E1S
 
