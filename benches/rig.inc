@@ -13,8 +13,13 @@ vpmu pmu 0 {vdd}
 vnext vdd_next 0 {vddd}
 
 * BIAS CURRENT
-ibias pmu ibias dc 1u
-ribias pmu ibias 10meg
+* The PMU's 1 uA comes from a PMOS mirror on its own supply, so the pin rises to that supply when the IP
+* draws nothing. vpin carries the pin current alone, apart from the mirror's reference.
+ipmuref pmuref 0 dc 1u
+xpmud pmuref pmuref pmu pmu sg13_lv_pmos w=4u l=8u ng=1 as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ long for a flat output current
+xpmuo pmuout pmuref pmu pmu sg13_lv_pmos w=4u l=8u ng=1 as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ same as its diode
+vpin pmuout ibias 0
+xpinwire ibias 0 cparasitic c=1p $ pin, pad and route on the PMU side
 
 * REFERENCES AND INPUT
 vvcm vcm_s 0 0.55

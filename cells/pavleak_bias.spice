@@ -2,20 +2,35 @@
 
 * REFERENCE
 * IBIAS is the mirror gate itself and runs on to the OTA. In slow mode xrb joins xra, so every mirror output falls to one fifth.
+* Nothing shunts IBIAS in PD. The pin rises to the PMU source's compliance and the IP draws no bias current,
+* while xsr and the OTA's own series devices cut every branch the high gate turns on.
 xra IBIAS IBIAS RS VSS sg13_lv_nmos w=3.92u l=2u ng=2 as=0.9996p ad=0.9996p ps=6.900u pd=6.900u $ gm/ID 22 at 1uA, L 2u: reference, two 0.5 uA units; every NB mirror uses this finger
 xrb RBX IBIAS RS VSS sg13_lv_nmos w=15.68u l=2u ng=8 as=2.9988p ad=2.9988p ps=20.700u pd=20.700u $ gm/ID 22 at 4uA, L 2u: eight more units for the 5:1 slow ratio
 xss RBX SPEEDB IBIAS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6800p ad=0.6800p ps=4.680u pd=4.680u $ at most 1 uA, a few mV across
 xinv SPEEDB SPEED VDDA VSS sg13g2_inv_1
-xsh IBIAS PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ shunts IBIAS and pulls IBIAS low in PD
-xsr RS PDB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ series PD device of every NMOS branch here
+xsr RS PDB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.0400p ad=2.0400p ps=12.680u pd=12.680u $ series PD device of every NMOS branch here, 4.5 uA at about the OTA's drop
 
-* CMC REPLICA AND PMOS OUTPUTS
-xb1 VBCM IBIAS RS VSS sg13_lv_nmos w=3.92u l=2u ng=2 as=0.9996p ad=0.9996p ps=6.900u pd=6.900u $ gm/ID 22 at 1uA, L 2u: 1 uA into the replica
-xpb VBCM VBCM PT VDDA sg13_lv_pmos w=5.40u l=1u ng=2 as=1.3770p ad=1.3770p ps=9.120u pd=9.120u $ gm/ID 20 at 1uA, L 1u: replica of the OTA folding source finger
-xpt ITRIM VBCM PT VDDA sg13_lv_pmos w=5.40u l=1u ng=2 as=1.3770p ad=1.3770p ps=9.120u pd=9.120u $ gm/ID 20 at 1uA, L 1u: trim reference current, same as xpb
+* CMC REPLICA
+* A 4/13 copy of one OTA half, with the folding source, both cascodes, an input device at VCM on a tail
+* copy, and a sink. Every device sits at the OTA's own drain voltage except the two drains on VBCM itself,
+* which are cascoded. The tail copy also carries the trim's share of the folding current at mid code.
+xrs RX VBCM PT VDDA sg13_lv_pmos w=10.80u l=1u ng=4 as=2.2950p ad=2.2950p ps=15.200u pd=15.200u $ gm/ID 20 at 2uA, L 1u: four fingers of the OTA folding source, same density
+xrc VBCM VCP RX VDDA sg13_lv_pmos w=10.80u l=1u ng=4 as=2.2950p ad=2.2950p ps=15.200u pd=15.200u $ gm/ID 20 at 2uA, L 1u: OTA cascode finger at its density, so RX sits at the folding node's level
+xri VBCM VCP RT VSS sg13_lv_nmos w=3.50u l=2u ng=1 as=1.1900p ad=1.1900p ps=7.680u pd=7.680u $ gm/ID 24 at 1.7uA, L 2u: follower from VCP, sized so RT sits at the OTA tail's level at tt
+xrt RT IBIAS RS VSS sg13_lv_nmos w=6.75u l=2u ng=3 as=1.5300p ad=1.5300p ps=10.360u pd=10.360u $ gm/ID 22 at 1.7uA, L 2u: 3.08 tail units for the pair and 0.37 for the trim's 0.6 uA a side
+xrn VBCM VCN RZ VSS sg13_lv_nmos w=1.79u l=2u ng=1 as=0.6086p ad=0.6086p ps=4.260u pd=4.260u $ gm/ID 24 at 0.31uA, L 2u: OTA NMOS cascode at its density
+xrk RZ IBIAS RS VSS sg13_lv_nmos w=1.21u l=2u ng=1 as=0.4114p ad=0.4114p ps=3.100u pd=3.100u $ gm/ID 22 at 0.31uA, L 2u: 0.62 of a sink unit, so RZ sits at the sinks' level
+xcb VBCM VDDA cap_cmim w=10u l=10u $ 150 fF, holds the replica's two-pole loop well damped when the preset load drops off
+
+* PMOS OUTPUTS
+xpt ITRIM VBCM PT VDDA sg13_lv_pmos w=5.40u l=1u ng=2 as=1.3770p ad=1.3770p ps=9.120u pd=9.120u $ gm/ID 20 at 1uA, L 1u: trim reference current, two folding-source fingers
 xpn VCN VBCM PT VDDA sg13_lv_pmos w=2.70u l=1u ng=1 as=0.9180p ad=0.9180p ps=6.080u pd=6.080u $ gm/ID 20 at 0.5uA, L 1u: feeds the NMOS cascode bias
-xsp PT PD VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ series PD device of every PMOS branch here
-xub VBCM PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ VBCM to VDDA in PD
+xsp PT PD VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=1 as=2.0400p ad=2.0400p ps=12.680u pd=12.680u $ series PD device of every PMOS branch here, 3.5 uA at about the OTA's drop
+
+* POWER-DOWN LEVELS
+xub VBCM PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ VBCM, and through the preset CMC, to VDDA in PD
+xut PT PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ PMOS sources to VDDA in PD
+xux RX PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ replica folding node to VDDA in PD
 
 * CASCODE BIASES
 * Each diode runs at a higher density than its cascode, which leaves about 0.15 V across the device below.

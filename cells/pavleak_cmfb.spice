@@ -9,8 +9,19 @@ xdch DLY PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u 
 xden DS PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ stops the charge path in PD
 xdsl DLY VSS DS VDDA sg13_lv_pmos w=0.15u l=32u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ weak source of a few nA, charges DLY once in 0.2 to 0.7 us
 xdcp DLY VSS cap_cmim w=8.1u l=8.1u $ 100 fF timing cap
-xpre PRE DLY VDDA VSS sg13g2_inv_1
+
+* PRESET EDGES
+* DLY crosses the first threshold slowly, so two more stages square the edge. The CMC switch opens first and
+* the output switches three gate delays later, so the sense caps keep the charge they hold while the outputs
+* are still clamped at VCM.
+xpres PRES DLY VDDA VSS sg13g2_inv_1
+xpresb PRESB PRES VDDA VSS sg13g2_inv_1
+xpre PRE PRESB VDDA VSS sg13g2_inv_1
 xpreb PREB PRE VDDA VSS sg13g2_inv_1
+xpod1 POD1 PREB VDDA VSS sg13g2_inv_1
+xpod2 POD2 POD1 VDDA VSS sg13g2_inv_1
+xpreo PREO POD2 VDDA VSS sg13g2_inv_1
+xpreob PREOB PREO VDDA VSS sg13g2_inv_1
 
 * SENSE CAPS
 xcsp OUTP CMC cap_cmim w=8.1u l=8.1u $ 100 fF, bottom plate on the output
@@ -40,11 +51,19 @@ xp5 RN P2B VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u 
 xn6 RI P2 VBCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 100 fF only
 xp6 RI P2B VBCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 100 fF only
 
+* POWER-DOWN LEVELS
+* The phases are both low in PD, so these hold the refresh caps at their P2 levels.
+xn10 RP PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
+xp10 RP PDB VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
+xn11 RN PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
+xp11 RN PDB VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
+xp12 RI PDB VBCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ VBCM is at VDDA in PD, so a PMOS alone passes it
+
 * PRESET SWITCHES
-xn7 OUTP PRE VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ holds the output near VCM against the OTA
-xp7 OUTP PREB VCM VDDA sg13_lv_pmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ holds the output near VCM against the OTA
-xn8 OUTN PRE VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ holds the output near VCM against the OTA
-xp8 OUTN PREB VCM VDDA sg13_lv_pmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ holds the output near VCM against the OTA
+xn7 OUTP PREO VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ about 0.5 kohm at tt, holds the output CM within a few mV against the OTA
+xp7 OUTP PREOB VCM VDDA sg13_lv_pmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ PMOS half at mid supply
+xn8 OUTN PREO VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ matched to xn7
+xp8 OUTN PREOB VCM VDDA sg13_lv_pmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ matched to xp7
 xn9 CMC PRE VBCM VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ CMC to its nominal level
 xp9 CMC PREB VBCM VDDA sg13_lv_pmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ CMC to its nominal level
 
