@@ -20,7 +20,12 @@ xri VBCM VCP RT VSS sg13_lv_nmos w=3.50u l=2u ng=1 as=1.1900p ad=1.1900p ps=7.68
 xrt RT IBIAS RS VSS sg13_lv_nmos w=6.75u l=2u ng=3 as=1.5300p ad=1.5300p ps=10.360u pd=10.360u $ gm/ID 22 at 1.7uA, L 2u: 3.08 tail units for the pair and 0.37 for the trim's 0.6 uA a side
 xrn VBCM VCN RZ VSS sg13_lv_nmos w=1.79u l=2u ng=1 as=0.6086p ad=0.6086p ps=4.260u pd=4.260u $ gm/ID 24 at 0.31uA, L 2u: OTA NMOS cascode at its density
 xrk RZ IBIAS RS VSS sg13_lv_nmos w=1.21u l=2u ng=1 as=0.4114p ad=0.4114p ps=3.100u pd=3.100u $ gm/ID 22 at 0.31uA, L 2u: 0.62 of a sink unit, so RZ sits at the sinks' level
-xcb VBCM VDDA cap_cmim w=10u l=10u $ 150 fF, holds the replica's two-pole loop well damped when the preset load drops off
+
+* RELEASE KICK
+* VBCM and CMC rest at VDDA in PD, and the replica alone would slew them down for 0.5 us at ss -40 C. KICK
+* falls with PD, and xck moves most of that step at once by sharing charge. The cap stays on VBCM afterwards.
+xik KICK PDB VDDA VSS sg13g2_inv_1
+xck VBCM KICK cap_cmim w=24.5u l=24.5u $ 900 fF, a kick past the working level at every corner against the VBCM and CMC load; also damps the replica loop
 
 * PMOS OUTPUTS
 xpt ITRIM VBCM PT VDDA sg13_lv_pmos w=5.40u l=1u ng=2 as=1.3770p ad=1.3770p ps=9.120u pd=9.120u $ gm/ID 20 at 1uA, L 1u: trim reference current, two folding-source fingers

@@ -24,17 +24,17 @@ xpreo PREO POD2 VDDA VSS sg13g2_inv_1
 xpreob PREOB PREO VDDA VSS sg13g2_inv_1
 
 * SENSE CAPS
-xcsp OUTP CMC cap_cmim w=8.1u l=8.1u $ 100 fF, bottom plate on the output
-xcsn OUTN CMC cap_cmim w=8.1u l=8.1u $ 100 fF, bottom plate on the output
-xpsp OUTP VSS cparasitic c=10f $ bottom-plate estimate, 10 % of the MIM
-xpsn OUTN VSS cparasitic c=10f $ bottom-plate estimate, 10 % of the MIM
+xcsp OUTP CMC cap_cmim w=14.1u l=14.1u $ 300 fF, bottom plate on the output
+xcsn OUTN CMC cap_cmim w=14.1u l=14.1u $ 300 fF, bottom plate on the output
+xpsp OUTP VSS cparasitic c=30f $ bottom-plate estimate, 10 % of the MIM
+xpsn OUTN VSS cparasitic c=30f $ bottom-plate estimate, 10 % of the MIM
 
 * REFRESH CAPS
 * Charged to VCM - VBCM in P2 and laid across the outputs and CMC in P1, so phi2 sees the sense caps alone.
-xcrp RP RI cap_cmim w=5.72u l=5.72u $ 50 fF, a third of the error moves per refresh
-xcrn RN RI cap_cmim w=5.72u l=5.72u $ 50 fF
-xprp RP VSS cparasitic c=5f $ bottom-plate estimate
-xprn RN VSS cparasitic c=5f $ bottom-plate estimate
+xcrp RP RI cap_cmim w=10u l=10u $ 150 fF, a third of the error moves per refresh
+xcrn RN RI cap_cmim w=10u l=10u $ 150 fF
+xprp RP VSS cparasitic c=15f $ bottom-plate estimate
+xprn RN VSS cparasitic c=15f $ bottom-plate estimate
 xpri RI VSS cparasitic c=3f $ top plates and their switches
 
 * REFRESH SWITCHES
@@ -64,8 +64,8 @@ xn7 OUTP PREO VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u 
 xp7 OUTP PREOB VCM VDDA sg13_lv_pmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ PMOS half at mid supply
 xn8 OUTN PREO VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ matched to xn7
 xp8 OUTN PREOB VCM VDDA sg13_lv_pmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ matched to xp7
-xn9 CMC PRE VBCM VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ CMC to its nominal level
-xp9 CMC PREB VBCM VDDA sg13_lv_pmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ CMC to its nominal level
+xn9 CMC PRE VBCM VSS sg13_lv_nmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ CMC to VBCM; wide, since VBCM sits near mid supply at ss -40 C
+xp9 CMC PREB VBCM VDDA sg13_lv_pmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ PMOS half
 
 * WIRE LOADS
 xcwc CMC VSS cparasitic c=5f $ CMC route to the OTA folding sources
