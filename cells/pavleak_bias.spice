@@ -47,6 +47,7 @@ xcn VCN VCN RS VSS sg13_lv_nmos w=0.69u l=4u ng=1 as=0.2346p ad=0.2346p ps=2.060
 xdn VCN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ VCN to VSS in PD
 xb2 VCP IBIAS RS VSS sg13_lv_nmos w=1.96u l=2u ng=1 as=0.6664p ad=0.6664p ps=4.600u pd=4.600u $ gm/ID 22 at 0.5uA, L 2u: 0.5 uA for the PMOS cascode bias
 xcp VCP VCP PT VDDA sg13_lv_pmos w=0.68u l=2u ng=1 as=0.2312p ad=0.2312p ps=2.040u pd=2.040u $ gm/ID 9.5 at 0.5uA, L 2u: VCP a VSD below the cascode source-gate voltage
+xcfp VCP VDDA cap_cmim w=11.5u l=11.5u $ 200 fF, filters the switching ripple that the cascodes couple onto VCP
 xup VCP PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ VCP to VDDA in PD
 
 * WIRE LOADS
