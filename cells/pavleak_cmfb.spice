@@ -38,25 +38,25 @@ xprn RN VSS cparasitic c=15f $ bottom-plate estimate
 xpri RI VSS cparasitic c=3f $ top plates and their switches
 
 * REFRESH SWITCHES
-xn1 RP P1 OUTP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
-xp1 RP P1B OUTP VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
-xn2 RN P1 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
-xp2 RN P1B OUTN VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
-xn3 RI P1 CMC VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 100 fF only
-xp3 RI P1B CMC VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 100 fF only
-xn4 RP P2 VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
-xp4 RP P2B VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
-xn5 RN P2 VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
-xp5 RN P2B VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
-xn6 RI P2 VBCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 100 fF only
-xp6 RI P2B VBCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 100 fF only
+xn1 RP P1 OUTP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
+xp1 RP P1B OUTP VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
+xn2 RN P1 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
+xp2 RN P1B OUTN VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
+xn3 RI P1 CMC VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, two 150 fF in series only
+xp3 RI P1B CMC VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, two 150 fF in series only
+xn4 RP P2 VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
+xp4 RP P2B VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
+xn5 RN P2 VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
+xp5 RN P2B VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
+xn6 RI P2 VBCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, two 150 fF in series only
+xp6 RI P2B VBCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, two 150 fF in series only
 
 * POWER-DOWN LEVELS
 * The phases are both low in PD, so these hold the refresh caps at their P2 levels.
-xn10 RP PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
-xp10 RP PDB VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
-xn11 RN PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
-xp11 RN PDB VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 50 fF only
+xn10 RP PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
+xp10 RP PDB VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
+xn11 RN PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
+xp11 RN PDB VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
 xp12 RI PDB VBCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ VBCM is at VDDA in PD, so a PMOS alone passes it
 
 * PRESET SWITCHES

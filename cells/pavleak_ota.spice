@@ -24,9 +24,9 @@ xsp PS PD VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=2 as=3.8000p ad=3.8000p ps=31.
 
 * MIRROR GATE
 * The IBIAS pin rests at the PMU's compliance in PD. The tail and sink gates are cut from it there and held
-* low, and on release they follow it through about 100 kohm, so the tail current rises after the bias
+* low, and on release they follow it through a weak device, so the tail current rises after the bias
 * and CMC have settled rather than surging while CMC is still high.
-xng NB PDB NBO VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ long, about 100 kohm at tt against 0.4 pF of gate
+xng NB PDB NBO VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ long and weak, so the tail and sink gates trail the pin by some tens of ns
 xnd NBO PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ tail and sink gates to VSS in PD
 
 * WIRE LOADS
