@@ -13,12 +13,16 @@ xsr RS PDB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.0400p ad=2.0400p ps=12.68
 * CMC REPLICA
 * A 4/13 copy of one OTA half, with the folding source, both cascodes, a tail copy and a sink. Every device
 * sits at the OTA's own drain voltage except the two drains on VBCM itself, which are cascoded. VCM is not
-* a port here, so the tail copy's drain comes from a two-diode stack instead of an input device at VCM. The
-* tail copy also carries the trim's share of the folding current at mid code.
+* a port here, so no input device at VCM can set the tail copy's drain. Half the tail copy takes its drain
+* level from a two-diode stack, which runs high when cold, and half from VCP, which follows VDDA. Their
+* errors over the corners have opposite signs and the currents add. The tail copy also carries the trim's
+* share of the folding current at mid code.
 xrs RX VBCM PT VDDA sg13_lv_pmos w=10.80u l=1u ng=4 as=2.2950p ad=2.2950p ps=15.200u pd=15.200u $ gm/ID 20 at 2uA, L 1u: four fingers of the OTA folding source, same density
 xrc VBCM VCP RX VDDA sg13_lv_pmos w=10.80u l=1u ng=4 as=2.2950p ad=2.2950p ps=15.200u pd=15.200u $ gm/ID 20 at 2uA, L 1u: OTA cascode finger at its density, so RX sits at the folding node's level
-xri VBCM VG2 RT VSS sg13_lv_nmos w=3.50u l=2u ng=1 as=1.1900p ad=1.1900p ps=7.680u pd=7.680u $ gm/ID 24 at 1.7uA, L 2u: follower that sets RT, the tail copy's drain
-xrt RT IBIAS RS VSS sg13_lv_nmos w=6.75u l=2u ng=3 as=1.5300p ad=1.5300p ps=10.360u pd=10.360u $ gm/ID 22 at 1.7uA, L 2u: 3.08 tail units for the pair and 0.37 for the trim's 0.6 uA a side
+xri VBCM VG2 RT VSS sg13_lv_nmos w=1.75u l=2u ng=1 as=0.5950p ad=0.5950p ps=4.180u pd=4.180u $ gm/ID 24 at 0.86uA, L 2u: follower that sets RT from the diode stack
+xrv VBCM VCP RV VSS sg13_lv_nmos w=1.75u l=2u ng=1 as=0.5950p ad=0.5950p ps=4.180u pd=4.180u $ gm/ID 24 at 0.86uA, L 2u: follower that sets RV from VCP
+xrt RT IBIAS RS VSS sg13_lv_nmos w=3.38u l=2u ng=2 as=0.8619p ad=0.8619p ps=6.090u pd=6.090u $ gm/ID 22 at 0.86uA, L 2u: half the tail copy, 1.54 tail units and 0.18 for the trim's 0.6 uA a side
+xrw RV IBIAS RS VSS sg13_lv_nmos w=3.38u l=2u ng=2 as=0.8619p ad=0.8619p ps=6.090u pd=6.090u $ gm/ID 22 at 0.86uA, L 2u: other half of the tail copy
 xpg VG2 VBCM PT VDDA sg13_lv_pmos w=2.70u l=1u ng=1 as=0.9180p ad=0.9180p ps=6.080u pd=6.080u $ gm/ID 20 at 0.5uA, L 1u: feeds the follower's gate stack
 xg1 VG2 VG2 VG1 VSS sg13_lv_nmos w=1.03u l=2u ng=1 as=0.3502p ad=0.3502p ps=2.740u pd=2.740u $ gm/ID 24 at 0.5uA, L 2u: xri's density, so its gate-source voltage cancels xri's
 xg2 VG1 VG1 RS VSS sg13_lv_nmos w=4.30u l=4u ng=1 as=1.4620p ad=1.4620p ps=9.280u pd=9.280u $ RT level, tuned to the OTA tail's drain at tt; both follow VSS rather than VDDA

@@ -24,39 +24,39 @@ xpreo PREO POD2 VDDA VSS sg13g2_inv_1
 xpreob PREOB PREO VDDA VSS sg13g2_inv_1
 
 * SENSE CAPS
-xcsp OUTP CMC cap_cmim w=14.1u l=14.1u $ 300 fF, bottom plate on the output
-xcsn OUTN CMC cap_cmim w=14.1u l=14.1u $ 300 fF, bottom plate on the output
-xpsp OUTP VSS cparasitic c=30f $ bottom-plate estimate, 10 % of the MIM
-xpsn OUTN VSS cparasitic c=30f $ bottom-plate estimate, 10 % of the MIM
+xcsp OUTP CMC cap_cmim w=10u l=10u $ 150 fF, bottom plate on the output
+xcsn OUTN CMC cap_cmim w=10u l=10u $ 150 fF, bottom plate on the output
+xpsp OUTP VSS cparasitic c=15f $ bottom-plate estimate, 10 % of the MIM
+xpsn OUTN VSS cparasitic c=15f $ bottom-plate estimate, 10 % of the MIM
 
 * REFRESH CAPS
 * Charged to VCM - VBCM in P2 and laid across the outputs and CMC in P1, so phi2 sees the sense caps alone.
-xcrp RP RI cap_cmim w=10u l=10u $ 150 fF, a third of the error moves per refresh
-xcrn RN RI cap_cmim w=10u l=10u $ 150 fF
-xprp RP VSS cparasitic c=15f $ bottom-plate estimate
-xprn RN VSS cparasitic c=15f $ bottom-plate estimate
+xcrp RP RI cap_cmim w=7.07u l=7.07u $ 75 fF, a third of the error moves per refresh
+xcrn RN RI cap_cmim w=7.07u l=7.07u $ 75 fF
+xprp RP VSS cparasitic c=8f $ bottom-plate estimate
+xprn RN VSS cparasitic c=8f $ bottom-plate estimate
 xpri RI VSS cparasitic c=3f $ top plates and their switches
 
 * REFRESH SWITCHES
-xn1 RP P1 OUTP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
-xp1 RP P1B OUTP VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
-xn2 RN P1 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
-xp2 RN P1B OUTN VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
-xn3 RI P1 CMC VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, two 150 fF in series only
-xp3 RI P1B CMC VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, two 150 fF in series only
-xn4 RP P2 VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
-xp4 RP P2B VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
-xn5 RN P2 VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
-xp5 RN P2B VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
-xn6 RI P2 VBCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, two 150 fF in series only
-xp6 RI P2B VBCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, two 150 fF in series only
+xn1 RP P1 OUTP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
+xp1 RP P1B OUTP VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
+xn2 RN P1 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
+xp2 RN P1B OUTN VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
+xn3 RI P1 CMC VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, two 75 fF in series only
+xp3 RI P1B CMC VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, two 75 fF in series only
+xn4 RP P2 VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
+xp4 RP P2B VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
+xn5 RN P2 VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
+xp5 RN P2B VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
+xn6 RI P2 VBCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, two 75 fF in series only
+xp6 RI P2B VBCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, two 75 fF in series only
 
 * POWER-DOWN LEVELS
 * The phases are both low in PD, so these hold the refresh caps at their P2 levels.
-xn10 RP PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
-xp10 RP PDB VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
-xn11 RN PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
-xp11 RN PDB VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 150 fF only
+xn10 RP PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
+xp10 RP PDB VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
+xn11 RN PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
+xp11 RN PDB VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
 xp12 RI PDB VBCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ VBCM is at VDDA in PD, so a PMOS alone passes it
 
 * PRESET SWITCHES

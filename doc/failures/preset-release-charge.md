@@ -7,5 +7,6 @@
   so CMC stood 7 mV off VBCM. The 100 fF sense caps were small against the 0.6 pF of folding-source gate
   on CMC, whose charge moves when the folding nodes recover from the preset.
 - Fix: two more inverters square the edge, and the CMC switch opens three gate delays before the output
-  switches. All preset switches are 4 um. The sense caps are 300 fF and the refresh caps 150 fF, which
-  keeps the one-third refresh ratio.
+  switches. All preset switches are 4 um. The sense caps are 150 fF and the refresh caps 75 fF, which
+  keeps the one-third refresh ratio. 300 fF sense caps held the common mode better still, but they loaded
+  the outputs so that ota_settle read 455 ns at the slow corner, against 390 ns with 150 fF.
