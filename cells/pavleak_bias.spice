@@ -37,7 +37,7 @@ xck VBCM KICK cap_cmim w=24.5u l=24.5u $ 900 fF, a kick past the working level a
 
 * PMOS OUTPUTS
 xpt ITRIM VBCM PT VDDA sg13_lv_pmos w=5.40u l=1u ng=2 as=1.3770p ad=1.3770p ps=9.120u pd=9.120u $ gm/ID 20 at 1uA, L 1u: trim reference current, two folding-source fingers
-xpn VCN VBCM PT VDDA sg13_lv_pmos w=2.70u l=1u ng=1 as=0.9180p ad=0.9180p ps=6.080u pd=6.080u $ gm/ID 20 at 0.5uA, L 1u: feeds the NMOS cascode bias
+xpn VCN VBCM PT VDDA sg13_lv_pmos w=3.56u l=1u ng=1 as=1.2104p ad=1.2104p ps=7.800u pd=7.800u $ gm/ID 20 at 0.66uA, L 1u: feeds the NMOS cascode bias; 0.66 uA leaves the sinks their 0.16 V when hot
 xsp PT PD VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=1 as=2.0400p ad=2.0400p ps=12.680u pd=12.680u $ series PD device of every PMOS branch here, 4.5 uA at about the OTA's drop
 
 * POWER-DOWN LEVELS
