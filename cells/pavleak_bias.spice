@@ -2,20 +2,48 @@
 
 * REFERENCE
 * IBIAS is the mirror gate itself and runs on to the OTA. In slow mode xrb joins xra, so every mirror output falls to one fifth.
+* Nothing shunts IBIAS in PD. The pin rises to the PMU source's compliance and the IP draws no bias current,
+* while xsr and the OTA's own series devices cut every branch the high gate turns on.
 xra IBIAS IBIAS RS VSS sg13_lv_nmos w=3.92u l=2u ng=2 as=0.9996p ad=0.9996p ps=6.900u pd=6.900u $ gm/ID 22 at 1uA, L 2u: reference, two 0.5 uA units; every NB mirror uses this finger
 xrb RBX IBIAS RS VSS sg13_lv_nmos w=15.68u l=2u ng=8 as=2.9988p ad=2.9988p ps=20.700u pd=20.700u $ gm/ID 22 at 4uA, L 2u: eight more units for the 5:1 slow ratio
 xss RBX SPEEDB IBIAS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6800p ad=0.6800p ps=4.680u pd=4.680u $ at most 1 uA, a few mV across
 xinv SPEEDB SPEED VDDA VSS sg13g2_inv_1
-xsh IBIAS PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ shunts IBIAS and pulls IBIAS low in PD
-xsr RS PDB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ series PD device of every NMOS branch here
+xsr RS PDB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.0400p ad=2.0400p ps=12.680u pd=12.680u $ series PD device of every NMOS branch here, 4.5 uA at about the OTA's drop
 
-* CMC REPLICA AND PMOS OUTPUTS
-xb1 VBCM IBIAS RS VSS sg13_lv_nmos w=3.92u l=2u ng=2 as=0.9996p ad=0.9996p ps=6.900u pd=6.900u $ gm/ID 22 at 1uA, L 2u: 1 uA into the replica
-xpb VBCM VBCM PT VDDA sg13_lv_pmos w=5.40u l=1u ng=2 as=1.3770p ad=1.3770p ps=9.120u pd=9.120u $ gm/ID 20 at 1uA, L 1u: replica of the OTA folding source finger
-xpt ITRIM VBCM PT VDDA sg13_lv_pmos w=5.40u l=1u ng=2 as=1.3770p ad=1.3770p ps=9.120u pd=9.120u $ gm/ID 20 at 1uA, L 1u: trim reference current, same as xpb
-xpn VCN VBCM PT VDDA sg13_lv_pmos w=2.70u l=1u ng=1 as=0.9180p ad=0.9180p ps=6.080u pd=6.080u $ gm/ID 20 at 0.5uA, L 1u: feeds the NMOS cascode bias
-xsp PT PD VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ series PD device of every PMOS branch here
-xub VBCM PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ VBCM to VDDA in PD
+* CMC REPLICA
+* A 4/13 copy of one OTA half, with the folding source, both cascodes, a tail copy and a sink. Every device
+* sits at the OTA's own drain voltage except the two drains on VBCM itself, which are cascoded. VCM is not
+* a port here, so no input device at VCM can set the tail copy's drain. Half the tail copy takes its drain
+* level from a two-diode stack, which runs high when cold, and half from VCP, which follows VDDA. Their
+* errors over the corners have opposite signs and the currents add. The tail copy also carries the trim's
+* share of the folding current at mid code.
+xrs RX VBCM PT VDDA sg13_lv_pmos w=10.80u l=1u ng=4 as=2.2950p ad=2.2950p ps=15.200u pd=15.200u $ gm/ID 20 at 2uA, L 1u: four fingers of the OTA folding source, same density
+xrc VBCM VCP RX VDDA sg13_lv_pmos w=10.80u l=1u ng=4 as=2.2950p ad=2.2950p ps=15.200u pd=15.200u $ gm/ID 20 at 2uA, L 1u: OTA cascode finger at its density, so RX sits at the folding node's level
+xri VBCM VG2 RT VSS sg13_lv_nmos w=1.75u l=2u ng=1 as=0.5950p ad=0.5950p ps=4.180u pd=4.180u $ gm/ID 24 at 0.86uA, L 2u: follower that sets RT from the diode stack
+xrv VBCM VCP RV VSS sg13_lv_nmos w=1.75u l=2u ng=1 as=0.5950p ad=0.5950p ps=4.180u pd=4.180u $ gm/ID 24 at 0.86uA, L 2u: follower that sets RV from VCP
+xrt RT IBIAS RS VSS sg13_lv_nmos w=3.38u l=2u ng=2 as=0.8619p ad=0.8619p ps=6.090u pd=6.090u $ gm/ID 22 at 0.86uA, L 2u: half the tail copy, 1.54 tail units and 0.18 for the trim's 0.6 uA a side
+xrw RV IBIAS RS VSS sg13_lv_nmos w=3.38u l=2u ng=2 as=0.8619p ad=0.8619p ps=6.090u pd=6.090u $ gm/ID 22 at 0.86uA, L 2u: other half of the tail copy
+xpg VG2 VBCM PT VDDA sg13_lv_pmos w=2.70u l=1u ng=1 as=0.9180p ad=0.9180p ps=6.080u pd=6.080u $ gm/ID 20 at 0.5uA, L 1u: feeds the follower's gate stack
+xg1 VG2 VG2 VG1 VSS sg13_lv_nmos w=1.03u l=2u ng=1 as=0.3502p ad=0.3502p ps=2.740u pd=2.740u $ gm/ID 24 at 0.5uA, L 2u: xri's density, so its gate-source voltage cancels xri's
+xg2 VG1 VG1 RS VSS sg13_lv_nmos w=4.30u l=4u ng=1 as=1.4620p ad=1.4620p ps=9.280u pd=9.280u $ RT level, tuned to the OTA tail's drain at tt; both follow VSS rather than VDDA
+xrn VBCM VCN RZ VSS sg13_lv_nmos w=1.79u l=2u ng=1 as=0.6086p ad=0.6086p ps=4.260u pd=4.260u $ gm/ID 24 at 0.31uA, L 2u: OTA NMOS cascode at its density
+xrk RZ IBIAS RS VSS sg13_lv_nmos w=1.21u l=2u ng=1 as=0.4114p ad=0.4114p ps=3.100u pd=3.100u $ gm/ID 22 at 0.31uA, L 2u: 0.62 of a sink unit, so RZ sits at the sinks' level
+
+* RELEASE KICK
+* VBCM and CMC rest at VDDA in PD, and the replica alone would slew them down for 0.5 us at ss -40 C. KICK
+* falls with PD, and xck moves most of that step at once by sharing charge. The cap stays on VBCM afterwards.
+xik KICK PDB VDDA VSS sg13g2_inv_1
+xck VBCM KICK cap_cmim w=24.5u l=24.5u $ 900 fF, a kick past the working level at every corner against the VBCM and CMC load; also damps the replica loop
+
+* PMOS OUTPUTS
+xpt ITRIM VBCM PT VDDA sg13_lv_pmos w=5.40u l=1u ng=2 as=1.3770p ad=1.3770p ps=9.120u pd=9.120u $ gm/ID 20 at 1uA, L 1u: trim reference current, two folding-source fingers
+xpn VCN VBCM PT VDDA sg13_lv_pmos w=3.56u l=1u ng=1 as=1.2104p ad=1.2104p ps=7.800u pd=7.800u $ gm/ID 20 at 0.66uA, L 1u: feeds the NMOS cascode bias; 0.66 uA leaves the sinks their 0.16 V when hot
+xsp PT PD VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=1 as=2.0400p ad=2.0400p ps=12.680u pd=12.680u $ series PD device of every PMOS branch here, 4.5 uA at about the OTA's drop
+
+* POWER-DOWN LEVELS
+xub VBCM PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ VBCM, and through the preset CMC, to VDDA in PD
+xut PT PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ PMOS sources to VDDA in PD
+xux RX PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ replica folding node to VDDA in PD
 
 * CASCODE BIASES
 * Each diode runs at a higher density than its cascode, which leaves about 0.15 V across the device below.
@@ -23,6 +51,7 @@ xcn VCN VCN RS VSS sg13_lv_nmos w=0.69u l=4u ng=1 as=0.2346p ad=0.2346p ps=2.060
 xdn VCN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ VCN to VSS in PD
 xb2 VCP IBIAS RS VSS sg13_lv_nmos w=1.96u l=2u ng=1 as=0.6664p ad=0.6664p ps=4.600u pd=4.600u $ gm/ID 22 at 0.5uA, L 2u: 0.5 uA for the PMOS cascode bias
 xcp VCP VCP PT VDDA sg13_lv_pmos w=0.68u l=2u ng=1 as=0.2312p ad=0.2312p ps=2.040u pd=2.040u $ gm/ID 9.5 at 0.5uA, L 2u: VCP a VSD below the cascode source-gate voltage
+xcfp VCP VDDA cap_cmim w=11.5u l=11.5u $ 200 fF, filters the switching ripple that the cascodes couple onto VCP
 xup VCP PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ VCP to VDDA in PD
 
 * WIRE LOADS
