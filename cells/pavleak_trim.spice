@@ -26,19 +26,34 @@ xc1 B1N TRIM1 VDDD VSS sg13g2_inv_1
 xc0 B0N TRIM0 VDDD VSS sg13g2_inv_1
 
 * REFERENCE
-* Every source is built from fingers of one 0.5 um x 10 um unit, so the weights are exact finger counts.
-xd ITRIM ITRIM US VSS sg13_lv_nmos w=320u l=10u ng=640 as=54.4850p ad=54.4850p ps=538.440u pd=538.440u $ 640 units, so the 512 steered units carry 0.8 of ITRIM; sets the range near 6.6 mV at slow_cold
-xdpd ITRIM PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ ITRIM gate to VSS in PD
-xsw US PDB VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ series PD device of the whole array, 2 uA at a few mV
+* Every source is a stack of one 0.5 um x 10 um unit under one 0.5 um x 1 um cascode finger, repeated, so
+* the weights are exact finger counts. The cascode diode xdc lifts ITRIM by one cascode gate-source voltage,
+* which holds every unit's drain at the reference diode's own level whatever the steering node does.
+xdc ITRIM ITRIM RG VSS sg13_lv_nmos w=264u l=1u ng=528 as=44.9650p ad=44.9650p ps=444.360u pd=444.360u $ 528 cascode fingers, the same density as every source's cascode
+xd RG RG VSS VSS sg13_lv_nmos w=264u l=10u ng=528 as=44.9650p ad=44.9650p ps=444.360u pd=444.360u $ 528 units, so the 512 steered units carry 0.97 ITRIM; sets the range near 6.5 mV at slow_cold
+xdpd RG PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ gate line to VSS in PD
+xipd ITRIM PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ cascode gate line to VSS in PD
+
+* WAKE KICK
+* PDB rises at release and pushes the charge of both gate lines in through the cascode diode at once,
+* which 1 uA alone takes over a microsecond to deliver. An overshoot drains fast through the diodes.
+xck ITRIM PDB cap_cmim w=36.5u l=36.5u $ 2 pF, between the charge both lines hold at fast and at slow_cold
 
 * SEGMENTS OF 64 UNITS
-xs1 D1 ITRIM US VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units, 125 nA fast
-xs2 D2 ITRIM US VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units
-xs3 D3 ITRIM US VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units
-xs4 D4 ITRIM US VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units
-xs5 D5 ITRIM US VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units
-xs6 D6 ITRIM US VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units
-xs7 D7 ITRIM US VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units
+xs1 M1 RG VSS VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units, about 170 nA fast
+xsc1 D1 ITRIM M1 VSS sg13_lv_nmos w=32u l=1u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 cascode fingers
+xs2 M2 RG VSS VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units
+xsc2 D2 ITRIM M2 VSS sg13_lv_nmos w=32u l=1u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 cascode fingers
+xs3 M3 RG VSS VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units
+xsc3 D3 ITRIM M3 VSS sg13_lv_nmos w=32u l=1u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 cascode fingers
+xs4 M4 RG VSS VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units
+xsc4 D4 ITRIM M4 VSS sg13_lv_nmos w=32u l=1u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 cascode fingers
+xs5 M5 RG VSS VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units
+xsc5 D5 ITRIM M5 VSS sg13_lv_nmos w=32u l=1u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 cascode fingers
+xs6 M6 RG VSS VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units
+xsc6 D6 ITRIM M6 VSS sg13_lv_nmos w=32u l=1u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 cascode fingers
+xs7 M7 RG VSS VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units
+xsc7 D7 ITRIM M7 VSS sg13_lv_nmos w=32u l=1u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 cascode fingers
 xp1 TRIMP U1 D1 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering, short and small for low charge
 xn1 TRIMN U1N D1 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
 xp2 TRIMP U2 D2 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
@@ -55,12 +70,18 @@ xp7 TRIMP U7 D7 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd
 xn7 TRIMN U7N D7 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
 
 * BINARY BITS
-xb5 E5 ITRIM US VSS sg13_lv_nmos w=16u l=10u ng=32 as=2.8050p ad=2.8050p ps=27.720u pd=27.720u $ 32 units
-xb4 E4 ITRIM US VSS sg13_lv_nmos w=8u l=10u ng=16 as=1.4450p ad=1.4450p ps=14.280u pd=14.280u $ 16 units
-xb3 E3 ITRIM US VSS sg13_lv_nmos w=4u l=10u ng=8 as=0.7650p ad=0.7650p ps=7.560u pd=7.560u $ 8 units
-xb2 E2 ITRIM US VSS sg13_lv_nmos w=2u l=10u ng=4 as=0.4250p ad=0.4250p ps=4.200u pd=4.200u $ 4 units
-xb1 E1 ITRIM US VSS sg13_lv_nmos w=1u l=10u ng=2 as=0.2550p ad=0.2550p ps=2.520u pd=2.520u $ 2 units
-xb0 E0 ITRIM US VSS sg13_lv_nmos w=0.5u l=10u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ 1 unit, 2 nA fast
+xb5 F5 RG VSS VSS sg13_lv_nmos w=16u l=10u ng=32 as=2.8050p ad=2.8050p ps=27.720u pd=27.720u $ 32 units
+xbc5 E5 ITRIM F5 VSS sg13_lv_nmos w=16u l=1u ng=32 as=2.8050p ad=2.8050p ps=27.720u pd=27.720u $ 32 cascode fingers
+xb4 F4 RG VSS VSS sg13_lv_nmos w=8u l=10u ng=16 as=1.4450p ad=1.4450p ps=14.280u pd=14.280u $ 16 units
+xbc4 E4 ITRIM F4 VSS sg13_lv_nmos w=8u l=1u ng=16 as=1.4450p ad=1.4450p ps=14.280u pd=14.280u $ 16 cascode fingers
+xb3 F3 RG VSS VSS sg13_lv_nmos w=4u l=10u ng=8 as=0.7650p ad=0.7650p ps=7.560u pd=7.560u $ 8 units
+xbc3 E3 ITRIM F3 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.7650p ad=0.7650p ps=7.560u pd=7.560u $ 8 cascode fingers
+xb2 F2 RG VSS VSS sg13_lv_nmos w=2u l=10u ng=4 as=0.4250p ad=0.4250p ps=4.200u pd=4.200u $ 4 units
+xbc2 E2 ITRIM F2 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.4250p ad=0.4250p ps=4.200u pd=4.200u $ 4 cascode fingers
+xb1 F1 RG VSS VSS sg13_lv_nmos w=1u l=10u ng=2 as=0.2550p ad=0.2550p ps=2.520u pd=2.520u $ 2 units
+xbc1 E1 ITRIM F1 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.2550p ad=0.2550p ps=2.520u pd=2.520u $ 2 cascode fingers
+xb0 F0 RG VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ 1 unit
+xbc0 E0 ITRIM F0 VSS sg13_lv_nmos w=0.5u l=1u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ 1 cascode finger
 xq5 TRIMP TRIM5 E5 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
 xr5 TRIMN B5N E5 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
 xq4 TRIMP TRIM4 E4 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
@@ -76,8 +97,26 @@ xr0 TRIMN B0N E0 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u p
 
 * FIXED UNIT
 * One unit always flows into TRIMN, so code 256 leaves 256 units on each side.
-xf EF ITRIM US VSS sg13_lv_nmos w=0.5u l=10u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ 1 unit
+xf FF RG VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ 1 unit
+xfc EF ITRIM FF VSS sg13_lv_nmos w=0.5u l=1u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ 1 cascode finger
 xfs TRIMN VDDD EF VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ always on, matches the steering drop
+
+* POWER-DOWN LEVELS
+* Each node between a unit and its cascode would float in PD, with both devices off.
+xpdm1 M1 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ M1 to VSS in PD; long for little leakage on the unit's drain
+xpdm2 M2 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ M2 to VSS in PD; long for little leakage on the unit's drain
+xpdm3 M3 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ M3 to VSS in PD; long for little leakage on the unit's drain
+xpdm4 M4 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ M4 to VSS in PD; long for little leakage on the unit's drain
+xpdm5 M5 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ M5 to VSS in PD; long for little leakage on the unit's drain
+xpdm6 M6 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ M6 to VSS in PD; long for little leakage on the unit's drain
+xpdm7 M7 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ M7 to VSS in PD; long for little leakage on the unit's drain
+xpdf5 F5 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ F5 to VSS in PD; long for little leakage on the unit's drain
+xpdf4 F4 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ F4 to VSS in PD; long for little leakage on the unit's drain
+xpdf3 F3 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ F3 to VSS in PD; long for little leakage on the unit's drain
+xpdf2 F2 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ F2 to VSS in PD; long for little leakage on the unit's drain
+xpdf1 F1 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ F1 to VSS in PD; long for little leakage on the unit's drain
+xpdf0 F0 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ F0 to VSS in PD; long for little leakage on the unit's drain
+xpdff FF PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ FF to VSS in PD; long for little leakage on the unit's drain
 
 * WIRE LOADS
 xcwp TRIMP VSS cparasitic c=5f $ route to the OTA folding node
