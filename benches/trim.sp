@@ -19,7 +19,6 @@ rsr0 sr0_s sel_ref0 1k
 .control
 set num_threads=1
 setplot const
-let code = 256
 let code_set = 256
 let b = 0
 let bit = 0
@@ -41,8 +40,8 @@ let code_now = 0
 let offset_uv = 0
 let best_code = -1
 let residual = 1
-compose window_first values 6 10 14 18 22
-compose window_last values 9 13 17 21 25
+compose window_first values 6 10 13 16 19
+compose window_last values 9 12 15 18 21
 compose window_code values 256 256 256 255 257
 compose window_offset values 0 0 0 0 0
 save v(xdut.outp) v(xdut.outn)
@@ -62,6 +61,8 @@ while window < 5
   let y = v(xdut.outp) - v(xdut.outn)
   let first = window_first[window]
   let last = window_last[window]
+  let y_first_m = 1e3
+  let y_last_m = 1e3
   let t_at = tedgev + (first - 1) * tclkv - 20n
   meas tran y_first_m find y at=$&t_at
   let t_at = tedgev + (last - 1) * tclkv - 20n
@@ -69,6 +70,14 @@ while window < 5
   setplot const
   let y_first = tran1.y_first_m
   let y_last = tran1.y_last_m
+  if abs(y_first) > 1
+    echo trim: no state at the start of window $&window
+    quit 1
+  end
+  if abs(y_last) > 1
+    echo trim: no state at the end of window $&window
+    quit 1
+  end
   let window_offset[window] = (y_last - y_first) / (last - first)
   let code_now = window_code[window]
   let offset_uv = 1e6 * window_offset[window]
