@@ -30,14 +30,16 @@ xc0 B0N TRIM0 VDDD VSS sg13g2_inv_1
 * the weights are exact finger counts. The cascode diode xdc lifts ITRIM by one cascode gate-source voltage,
 * which holds every unit's drain at the reference diode's own level whatever the steering node does.
 xdc ITRIM ITRIM RG VSS sg13_lv_nmos w=264u l=1u ng=528 as=44.9650p ad=44.9650p ps=444.360u pd=444.360u $ 528 cascode fingers, the same density as every source's cascode
-xd RG RG VSS VSS sg13_lv_nmos w=264u l=10u ng=528 as=44.9650p ad=44.9650p ps=444.360u pd=444.360u $ 528 units, so the 512 steered units carry 0.97 ITRIM; sets the range near 6.5 mV at slow_cold
+xd RG RG VSS VSS sg13_lv_nmos w=264u l=10u ng=528 as=44.9650p ad=44.9650p ps=444.360u pd=444.360u $ 528 units, so the 512 steered units carry 0.97 ITRIM and the range at slow_cold is near 6.5 mV
 xdpd RG PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ gate line to VSS in PD
 xipd ITRIM PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ cascode gate line to VSS in PD
 
 * WAKE KICK
 * PDB rises at release and pushes the charge of both gate lines in through the cascode diode at once,
 * which 1 uA alone takes over a microsecond to deliver. An overshoot drains fast through the diodes.
+* Entering PD, the falling PDB pulls ITRIM below VSS for a moment, until xipd takes it back.
 xck ITRIM PDB cap_cmim w=36.5u l=36.5u $ 2 pF, between the charge both lines hold at fast and at slow_cold
+xcbk PDB VSS cparasitic c=200f $ bottom plate to substrate, 10 % of the kick
 
 * SEGMENTS OF 64 UNITS
 xs1 M1 RG VSS VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units, about 170 nA fast
@@ -103,20 +105,20 @@ xfs TRIMN VDDD EF VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u 
 
 * POWER-DOWN LEVELS
 * Each node between a unit and its cascode would float in PD, with both devices off.
-xpdm1 M1 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ M1 to VSS in PD; long for little leakage on the unit's drain
-xpdm2 M2 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ M2 to VSS in PD; long for little leakage on the unit's drain
-xpdm3 M3 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ M3 to VSS in PD; long for little leakage on the unit's drain
-xpdm4 M4 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ M4 to VSS in PD; long for little leakage on the unit's drain
-xpdm5 M5 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ M5 to VSS in PD; long for little leakage on the unit's drain
-xpdm6 M6 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ M6 to VSS in PD; long for little leakage on the unit's drain
-xpdm7 M7 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ M7 to VSS in PD; long for little leakage on the unit's drain
-xpdf5 F5 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ F5 to VSS in PD; long for little leakage on the unit's drain
-xpdf4 F4 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ F4 to VSS in PD; long for little leakage on the unit's drain
-xpdf3 F3 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ F3 to VSS in PD; long for little leakage on the unit's drain
-xpdf2 F2 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ F2 to VSS in PD; long for little leakage on the unit's drain
-xpdf1 F1 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ F1 to VSS in PD; long for little leakage on the unit's drain
-xpdf0 F0 PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ F0 to VSS in PD; long for little leakage on the unit's drain
-xpdff FF PD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ FF to VSS in PD; long for little leakage on the unit's drain
+xpdm1 M1 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ long, so its leakage is a small part of one unit
+xpdm2 M2 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
+xpdm3 M3 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
+xpdm4 M4 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
+xpdm5 M5 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
+xpdm6 M6 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
+xpdm7 M7 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
+xpdf5 F5 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
+xpdf4 F4 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
+xpdf3 F3 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
+xpdf2 F2 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
+xpdf1 F1 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
+xpdf0 F0 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
+xpdff FF PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
 
 * WIRE LOADS
 xcwp TRIMP VSS cparasitic c=5f $ route to the OTA folding node
