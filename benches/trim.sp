@@ -8,6 +8,10 @@ Residual input-referred offset at the best trim code, on the clocked integrator,
 .include ../cells/pavleak_core.spice
 .include rig.inc
 
+* The operating point in power-down failed at slow_cold and fast for some mismatch draws with the rig's
+* 1 Tohm shunt. At 10 Gohm a node at VCM loses 55 pA, and the two virtual grounds lose the same.
+.option rshunt=1e10
+
 * INPUT GROUNDED, FEEDBACK AT ANALOG GROUND
 vsi1 si1_s 0 {vddd}
 rsi1 si1_s sel_in1 1k
