@@ -18,6 +18,7 @@ overshoots at one end and falls short at the other.
 | none | 2.41 us | | | |
 | 1.2 pF | 1.67 us | 0.34 us | 2.79 us | 1.51 us |
 | 2 pF | 1.47 us | 2.13 us | 2.49 us | 0.71 us |
+| 2 pF, bottom plate and 0.5 um pulls | 1.48 us | 2.13 us | 2.49 us | 0.74 us |
 | 3 pF | 1.95 us | 2.58 us | 2.07 us | 1.41 us |
 
 Fix: none yet. The 2 pF kick stays, since it halves the time at tt and fast. The tail needs more gm on the gate
