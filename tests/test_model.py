@@ -49,6 +49,16 @@ def test_comparator_threshold_shifts_both_runs(workdir):
     assert low["k"] < 62 < high["k"]
 
 
+@pytest.mark.parametrize("pol, start", [(0, 36e-3), (1, -36e-3)])
+def test_threshold_of_one_step_moves_the_count_by_one(workdir, pol, start):
+    # From +36 mV the state falls 1.2 mV a cycle, so a threshold 1.2 mV higher is met one bit sooner.
+    zero = model.run_test(p=0.999, pol=pol, charge=0, y0=start, workdir=workdir)
+    raised = model.run_test(p=0.999, vcmp=1.2e-3, pol=pol, charge=0, y0=start, workdir=workdir)
+    assert zero["k"] == reference_k(start, 0.999, 0.0)
+    assert raised["k"] == reference_k(start, 0.999, 0.0, vcmp=1.2e-3)
+    assert raised["k"] - zero["k"] == (-1 if pol == 0 else 1)
+
+
 def test_direct_entry_matches_full_sequence(workdir):
     full = model.run_test(p=0.9998, vos=-3e-6, pol=0, charge=4, workdir=workdir)
     direct = model.run_test(p=0.9998, vos=-3e-6, pol=0, charge=0, y0=full["charged_state"],
