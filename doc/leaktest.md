@@ -131,7 +131,32 @@ Inputs pass adc bridges with one threshold at VDDD/2. The outputs change 50 ns a
 
 The rig was checked with CLK from a pulse source through 1 kohm and DOUT from a pulse, at tt, slow, slow_cold and fast. With CHARGE = 0 and DOUT falling before the seventh bit it read K = 6, FIRST = 1 and DONE = 1, with SEL_IN1 rising 51 ns after the CLK edge. With PD high from time zero every output read 0.
 
-## Negative polarity on transistors
+## Count on transistors
+
+The count bench (`benches/kcount.py`, rows kcount and kcount_negative) compares the count of one phase II on the schematic with the model's count from the same charged state. It is one command that runs these decks in its own folder, all on the same netlist and mismatch sample.
+
+1. The trim bench's own search, at the corner. Its relative includes are taken from benches/.
+2. Two leak transients. Each starts in power-down, is released on a rising clock edge, charges Ci to about +-150 mV in five cycles through the straight input with SEL_REF at analog ground, and then leaks with the input grounded. A straight-line fit of y[n+1] against y[n] over both runs gives p and the offset per cycle.
+3. The count run, with the sequencer through d_cosim. It starts in power-down and is released on a rising clock edge. In normal mode the references first sit 1, 0.25 and then 0.05 mV from VCM, for 7, 5 and 7 cycles, so the loop walks to the comparator threshold and then dithers around it. The references then go to VCM, which zeroes the feedback, and four cycles charge Ci through the input to the level that phase I would reach at the fitted p. The input then steps to the 1.2 mV test level, and TEST_START with CHARGE = 0 enters phase II directly. The sequencer counts until the bit changes.
+
+From the count run's tracking strobes the bench takes two figures for the model:
+
+- the comparator threshold, midway between the highest state decided 0 and the lowest decided 1, leaving out the two strobes after release,
+- the transfer gain, fitted from the steps y[n+1] - p y[n] - offset against the reference each strobe applied, leaving out the step in which a reference moves.
+
+The model then runs phase II (CHARGE = 0) from the state read at the first phase II strobe, with P, VOS, VCMP and GAIN from this run. k_error is |K on transistors - K of the model|. A run fails when phase II does not end, when bit 0 has the wrong sign for POL, when the tracking never saw both decisions or saw them overlap by more than half a test level, or when any deck reports an ngspice error.
+
+The gain is needed because the integrator applies about 0.91 of each step at tt and 0.975 at slow_cold (see the failure note on the transfer gain). In the leakage test itself phase I and phase II are scaled alike, so K does not depend on it, but this bench charges Ci by another path than phase I.
+
+### Mismatch draws
+
+Separate ngspice runs of one command see the same mismatch draw for an instance only while the text before that instance is the same, because the header sets one `.option seed` and each device draws in netlist order. We checked this with the comparator's offset deck at tt, sample 1. The same deck run twice gave 2.75008 mV both times. With a second comparator instance placed before the measured one it gave -4.24995 mV, and with one placed after it 2.7501 mV. The leak and count decks share their text up to the modulator, so they see one draw. The threshold and the gain are read inside the count run all the same, so that no figure depends on this.
+
+### Results
+
+CORNER_TABLE
+
+### Negative polarity on the first bench
 
 One negative-polarity phase II was run on the schematic at tt (`make kcount-negative`, which is
 `signoff sim signoff/pavleak.toml kcount_negative --corner tt`) on 2026-12-23, with the count bench as it stood
