@@ -146,7 +146,7 @@ From the count run's tracking strobes the bench takes two figures for the model:
 
 The model then runs phase II (CHARGE = 0) from the state read at the first phase II strobe, with P, VOS, VCMP and GAIN from this run. k_error is |K on transistors - K of the model|. A run fails when phase II does not end, when bit 0 has the wrong sign for POL, when the tracking never saw both decisions or saw them overlap by more than half a test level, or when any deck reports an ngspice error.
 
-The gain is needed because the integrator applies about 0.91 of each step at tt and 0.975 at slow_cold (see the failure note on the transfer gain). In the leakage test itself phase I and phase II are scaled alike, so K does not depend on it, but this bench charges Ci by another path than phase I.
+The gain is needed because the integrator applies about 0.91 of each step at tt and 0.975 at slow_cold (see the failure note on the transfer gain). In the leakage test itself phase I and phase II are scaled alike, so K does not depend on it. This bench reads the charged state on transistors and leaves only the discharge to the model, so the model must apply the same gain.
 
 ### Mismatch draws
 
@@ -154,7 +154,27 @@ Separate ngspice runs of one command see the same mismatch draw for an instance 
 
 ### Results
 
-CORNER_TABLE
+Each corner was run once on the schematic with `signoff sim signoff/pavleak.toml kcount --corner CORNER --out build/sim/NAME -j 1` on 2026-12-24, nominal devices, positive polarity, the trim code from the bench's own search. Every figure below is printed by that run.
+
+| Figure | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| trim code, residual | 256, 14.9 uV | 256, 21.2 uV | 256, 10.9 uV | 256, 11.0 uV |
+| p | 0.99961 | 0.99934 | 0.99967 | 0.99959 |
+| offset per cycle | -14.4 uV | -20.1 uV | -10.4 uV | -11.0 uV |
+| comparator threshold | -0.194 mV | -0.031 mV | 0.011 mV | -0.182 mV |
+| gap between the decisions | 0.077 mV | -0.287 mV | -0.086 mV | 0.020 mV |
+| transfer gain | 0.910 | 0.916 | 0.975 | 0.919 |
+| phase I level of the model | 57.9 mV | 25.5 mV | 82.5 mV | 64.2 mV |
+| charged state on transistors | 52.5 mV | 23.2 mV | 80.6 mV | 58.6 mV |
+| K on transistors | 47 | 21 | 67 | 52 |
+| K of the model | 48 | 21 | 68 | 53 |
+| K of the model at zero threshold | 47 | 21 | 68 | 53 |
+| k_error (at most 3) | 1 | 0 | 1 | 1 |
+| CPU time of the command | 1258 s | 940 s | 1449 s | 1422 s |
+
+A negative gap means that the highest state decided 0 lies above the lowest decided 1, so the threshold is sharp only to that width. The operating points in power-down converged by gmin stepping at slow_cold and fast. At slow the two leak decks needed source stepping, and at tt the leak and count decks converged only by ngspice's transient fallback, as FC8 of the Design review of the first cut describes for the other whole-modulator benches. Every deck holds PD high for the first 2.5 us, so a start from the fallback has that long in power-down before release.
+
+A row on mismatch samples in CI would cost four such commands, each above 15 minutes of CPU, so the mismatch runs are kept outside CI and recorded with the count bench's runs.
 
 ### Negative polarity on the first bench
 
