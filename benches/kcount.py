@@ -32,6 +32,7 @@ LEAK_SAMPLES = 25
 TRACKING = ((7, 1.0e-3), (5, 0.25e-3), (7, 0.05e-3))
 TRACKING_SKIP = 2
 CHARGE_CYCLES = 4
+LINEAR_RANGE = 0.4
 
 
 class BenchError(RuntimeError):
@@ -233,6 +234,14 @@ def transfer_gain(states, bits, references, p, offset):
 
 # COUNT
 
+def charging_step(charged, offset):
+    """Input per charging cycle that reaches the phase I level, refused outside the linear range."""
+    if not abs(charged) < LINEAR_RANGE:
+        raise BenchError(f"phase I would charge to {charged * 1e3:.1f} mV, outside the {LINEAR_RANGE} V linear range, "
+                         f"since the trim code leaves {offset * 1e6:.1f} uV per cycle")
+    return (charged - TEST_LEVEL) / CHARGE_CYCLES
+
+
 def cosim_rig():
     # ngspice lowers the case of a sim_args path, so the image is linked into the run folder under a plain name.
     image = ROOT / "build" / "cosim" / "pavleak_seq.vvp"
@@ -413,7 +422,7 @@ def main():
     charge = charge_setting(p)
     print(f"charge = {charge}")
     full = run_test(p=p, vos=vos, level=TEST_LEVEL, pol=arguments.polarity, charge=charge, workdir=folder)
-    step = (full["charged_state"] - TEST_LEVEL) / CHARGE_CYCLES
+    step = charging_step(full["charged_state"], vos)
     log = simulate("count", deck("phase II count after a charge on transistors",
                                  count_body(code, arguments.polarity, step)))
 

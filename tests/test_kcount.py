@@ -214,3 +214,14 @@ def test_model_threshold_moves_the_count(tmp_path, pol, start, shift):
     raised = kcount.run_test(p=0.9995, vcmp=1.2e-3, level=kcount.TEST_LEVEL, pol=pol, charge=0, y0=start,
                              workdir=tmp_path)
     assert raised["k"] - zero["k"] == shift
+
+
+def test_charging_step_reaches_the_phase_one_level():
+    assert kcount.charging_step(57.9e-3, -14e-6) * kcount.CHARGE_CYCLES + kcount.TEST_LEVEL == pytest.approx(57.9e-3)
+    assert kcount.charging_step(-90e-3, 5e-6) < 0
+
+
+@pytest.mark.parametrize("charged", [1.95, -0.45, float("nan")])
+def test_charging_step_refuses_a_level_outside_the_linear_range(charged):
+    with pytest.raises(kcount.BenchError, match="linear range"):
+        kcount.charging_step(charged, 720e-6)
