@@ -144,7 +144,7 @@ From the count run's tracking strobes the bench takes two figures for the model:
 - the comparator threshold, midway between the highest state decided 0 and the lowest decided 1, leaving out the two strobes after release,
 - the transfer gain, fitted from the steps y[n+1] - p y[n] - offset against the reference each strobe applied, leaving out the step in which a reference moves.
 
-The model then runs phase II (CHARGE = 0) from the state read at the first phase II strobe, with P, VOS, VCMP and GAIN from this run. k_error is |K on transistors - K of the model|. A run fails when phase II does not end, when bit 0 has the wrong sign for POL, when the tracking never saw both decisions or saw them overlap by more than half a test level, or when any deck reports an ngspice error.
+The model then runs phase II (CHARGE = 0) from the state read at the first phase II strobe, with P, VOS, VCMP and GAIN from this run. k_error is |K on transistors - K of the model|. A run fails when phase II does not end, when bit 0 has the wrong sign for POL, when the tracking never saw both decisions or saw them overlap by more than half a test level, when the phase I level at the fitted offset lies outside the 0.4 V linear range, or when any deck reports an ngspice error.
 
 The gain is needed because the integrator applies about 0.91 of each step at tt and 0.975 at slow_cold (see the failure note on the transfer gain). In the leakage test itself phase I and phase II are scaled alike, so K does not depend on it. This bench reads the charged state on transistors and leaves only the discharge to the model, so the model must apply the same gain.
 
