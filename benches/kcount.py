@@ -350,12 +350,16 @@ def simulate(name, text):
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted|interrupted due to error|Unable to open|"
-                        r"unknown subckt|no such|meas\w* failed", line, re.IGNORECASE)]
+    bad = errors(log)
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name}: {bad[:1] or done.returncode}; see {path.with_suffix('.log')}")
     return log
+
+
+def errors(log):
+    return [line for line in log.splitlines()
+            if re.search(r"^\s*error|Timestep too small|simulation\(s\) aborted|interrupted due to error|Unable to open|"
+                         r"unknown subckt|no such|^\s*meas .* failed!", line, re.IGNORECASE)]
 
 
 def values(log, name):

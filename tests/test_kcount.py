@@ -225,3 +225,10 @@ def test_charging_step_reaches_the_phase_one_level():
 def test_charging_step_refuses_a_level_outside_the_linear_range(charged):
     with pytest.raises(kcount.BenchError, match="linear range"):
         kcount.charging_step(charged, 720e-6)
+
+
+def test_errors_catch_a_failed_measure():
+    log = ("No. of Data Rows : 328\nError: measure  tx  when(WHEN) : out of interval\n"
+           " meas tran tx when v(a)=0.5 rise=3 failed!\nNote: Simulation executed from .control section\n")
+    assert len(kcount.errors(log)) == 2
+    assert kcount.errors("state = 1e-3\nNote: Dynamic gmin stepping completed\n") == []
