@@ -176,6 +176,8 @@ A negative gap means that the highest state decided 0 lies above the lowest deci
 
 A row on mismatch samples in CI would cost four such commands, each above 15 minutes of CPU, so the mismatch runs are kept outside CI and recorded with the count bench's runs.
 
+Four mismatch samples at tt were run outside CI on 2026-12-24 (`--samples 4`). Sample 2 met the row with k_error 2. In the other three the trim code of the trim deck left 306 to 932 uV per cycle, so phase I would leave the linear range, and those runs were stopped or refused. The cause is the trim deck's own mismatch draw (see the failure note on the trim draw), and the record is in the count bench's runs.
+
 ### Negative polarity on the first bench
 
 One negative-polarity phase II was run on the schematic at tt (`make kcount-negative`, which is

@@ -18,4 +18,17 @@ The first tt run missed by 4 counts because the model stepped the full 1.2 mV wh
 
 A CI row on mismatch samples was not added. Each command takes 940 to 1449 s of CPU on nominal devices, and more when the count is long, so four samples would cost well over an hour of CPU.
 
-MISMATCH
+Run on 2026-12-24 with `signoff sim signoff/pavleak.toml kcount --corner tt --samples 4 --out build/sim/kc_mm -j 2`. Samples 1 to 3 ran at commit f6645dd, sample 4 at bafda4c, which adds the refusal of a phase I level outside the linear range. The command also repeated the nominal run (k_error 1, as in the corner table).
+
+| Sample | Trim code, residual of the trim deck | p | Offset per cycle | Threshold | Gain | K on transistors | K of the model | k_error |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 294, 17.9 uV | 0.9996135 | 719.8 uV | not reached | not reached | stopped | | none |
+| 2 | 257, 6.0 uV | 0.9995167 | -27.9 uV | 1.041 mV | 1.009 | 16 | 14 | 2 |
+| 3 | 245, 13.5 uV | 0.9996047 | 932.0 uV | not reached | not reached | stopped | | none |
+| 4 | 245, 19.8 uV | 0.9995748 | 305.8 uV | not reached | not reached | refused | | none |
+
+In samples 1 and 3 the count deck was started with a charging step of 488 and 611 mV a cycle, far outside the integrator's range, and its ngspice process was stopped by hand after the leak fits showed the offset. Phase II could not have ended within the 320-cycle cap, and each run would have held a core for about an hour. Sample 4 ran the newer bench, which refused it at once with "phase I would charge to 806.1 mV, outside the 0.4 V linear range".
+
+The offsets left by the trim codes do not come from the count bench. The trim deck draws its devices in another order than the modulator of the count decks (see the failure note on the trim draw), so under mismatch its code belongs to another part. Sample 2, whose code stayed near 256, met the row with 2 counts. Its threshold of 1.04 mV moved the model's count from 15 to 14, one further from the 16 on transistors, and its gain of 1.009 against 0.910 nominal is not understood yet.
+
+The mismatch row stays open until the trim search runs on the rig's modulator. It then needs a rerun of this command.
