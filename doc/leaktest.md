@@ -146,7 +146,7 @@ From the count run's tracking strobes the bench takes two figures for the model:
 
 The model then runs phase II (CHARGE = 0) from the state read at the first phase II strobe, with P, VOS, VCMP and GAIN from this run. k_error is |K on transistors - K of the model|. A run fails when phase II does not end, when bit 0 has the wrong sign for POL, when the tracking never saw both decisions or saw them overlap by more than half a test level, when the phase I level at the fitted offset lies outside the 0.4 V linear range, or when any deck reports an ngspice error.
 
-The gain is needed because the integrator applies about 0.91 of each step at tt and 0.975 at slow_cold (see the failure note on the transfer gain). In the leakage test itself phase I and phase II are scaled alike, so K does not depend on it. This bench reads the charged state on transistors and leaves only the discharge to the model, so the model must apply the same gain.
+The gain is needed because the integrator applies about 0.91 of each step at tt and 0.975 at slow_cold (failure note "Count bench: the integrator applies 0.91 of each step"). In the leakage test itself phase I and phase II are scaled alike, so K does not depend on it. This bench reads the charged state on transistors and leaves only the discharge to the model, so the model must apply the same gain.
 
 ### Mismatch draws
 
@@ -176,7 +176,7 @@ A negative gap means that the highest state decided 0 lies above the lowest deci
 
 A row on mismatch samples in CI would cost four such commands, each above 15 minutes of CPU, so the mismatch runs are kept outside CI and recorded with the count bench's runs.
 
-Four mismatch samples at tt were run outside CI on 2026-12-24 (`--samples 4`). Sample 2 met the row with k_error 2. In the other three the trim code of the trim deck left 306 to 932 uV per cycle, so phase I would leave the linear range, and those runs were stopped or refused. The cause is the trim deck's own mismatch draw (see the failure note on the trim draw), and the record is in the count bench's runs.
+Four mismatch samples at tt were run outside CI on 2026-12-24 (`--samples 4`). Sample 2 met the row with k_error 2. In the other three the trim code of the trim deck left 306 to 932 uV per cycle, so phase I would leave the linear range, and those runs were stopped or refused. The cause is the trim deck's own mismatch draw (failure note "Count bench under mismatch: the trim code belongs to another draw"), and the record is in the count bench's runs.
 
 ### Negative polarity on the first bench
 

@@ -29,6 +29,6 @@ Run on 2026-12-24 with `signoff sim signoff/pavleak.toml kcount --corner tt --sa
 
 In samples 1 and 3 the count deck was started with a charging step of 488 and 611 mV a cycle, far outside the integrator's range, and its ngspice process was stopped by hand after the leak fits showed the offset. Phase II could not have ended within the 320-cycle cap, and each run would have held a core for about an hour. Sample 4 ran the newer bench, which refused it at once with "phase I would charge to 806.1 mV, outside the 0.4 V linear range".
 
-The offsets left by the trim codes do not come from the count bench. The trim deck draws its devices in another order than the modulator of the count decks (see the failure note on the trim draw), so under mismatch its code belongs to another part. Sample 2, whose code stayed near 256, met the row with 2 counts. Its threshold of 1.04 mV moved the model's count from 15 to 14, one further from the 16 on transistors, and its gain of 1.009 against 0.910 nominal is not understood yet.
+The offsets left by the trim codes do not come from the count bench. The trim deck draws its devices in another order than the modulator of the count decks (failure note "Count bench under mismatch: the trim code belongs to another draw"), so under mismatch its code belongs to another part. Sample 2, whose code stayed near 256, met the row with 2 counts. Its threshold of 1.04 mV moved the model's count from 15 to 14, one further from the 16 on transistors, and its gain of 1.009 against 0.910 nominal is not understood yet.
 
 The mismatch row stays open until the trim search runs on the rig's modulator. It then needs a rerun of this command.
