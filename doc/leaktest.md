@@ -131,7 +131,54 @@ Inputs pass adc bridges with one threshold at VDDD/2. The outputs change 50 ns a
 
 The rig was checked with CLK from a pulse source through 1 kohm and DOUT from a pulse, at tt, slow, slow_cold and fast. With CHARGE = 0 and DOUT falling before the seventh bit it read K = 6, FIRST = 1 and DONE = 1, with SEL_IN1 rising 51 ns after the CLK edge. With PD high from time zero every output read 0.
 
-## Negative polarity on transistors
+## Count on transistors
+
+The count bench (`benches/kcount.py`, rows kcount and kcount_negative) compares the count of one phase II on the schematic with the model's count from the same charged state. It is one command that runs these decks in its own folder, all on the same netlist and mismatch sample.
+
+1. The trim bench's own search, at the corner. Its relative includes are taken from benches/.
+2. Two leak transients. Each starts in power-down, is released on a rising clock edge, charges Ci to about +-150 mV in five cycles through the straight input with SEL_REF at analog ground, and then leaks with the input grounded. A straight-line fit of y[n+1] against y[n] over both runs gives p and the offset per cycle.
+3. The count run, with the sequencer through d_cosim. It starts in power-down and is released on a rising clock edge. In normal mode the references first sit 1, 0.25 and then 0.05 mV from VCM, for 7, 5 and 7 cycles, so the loop walks to the comparator threshold and then dithers around it. The references then go to VCM, which zeroes the feedback, and four cycles charge Ci through the input to the level that phase I would reach at the fitted p. The input then steps to the 1.2 mV test level, and TEST_START with CHARGE = 0 enters phase II directly. The sequencer counts until the bit changes.
+
+From the count run's tracking strobes the bench takes two figures for the model:
+
+- the comparator threshold, midway between the highest state decided 0 and the lowest decided 1, leaving out the two strobes after release,
+- the transfer gain, fitted from the steps y[n+1] - p y[n] - offset against the reference each strobe applied, leaving out the step in which a reference moves.
+
+The model then runs phase II (CHARGE = 0) from the state read at the first phase II strobe, with P, VOS, VCMP and GAIN from this run. k_error is |K on transistors - K of the model|. A run fails when phase II does not end, when bit 0 has the wrong sign for POL, when the tracking never saw both decisions or saw them overlap by more than half a test level, when the phase I level at the fitted offset lies outside the 0.4 V linear range, or when any deck reports an ngspice error.
+
+The gain is needed because the integrator applies about 0.91 of each step at tt and 0.975 at slow_cold (failure note "Count bench: the integrator applies 0.91 of each step"). In the leakage test itself phase I and phase II are scaled alike, so K does not depend on it. This bench reads the charged state on transistors and leaves only the discharge to the model, so the model must apply the same gain.
+
+### Mismatch draws
+
+Separate ngspice runs of one command see the same mismatch draw for an instance only while the text before that instance is the same, because the header sets one `.option seed` and each device draws in netlist order. We checked this with the comparator's offset deck at tt, sample 1. The same deck run twice gave 2.75008 mV both times. With a second comparator instance placed before the measured one it gave -4.24995 mV, and with one placed after it 2.7501 mV. The leak and count decks share their text up to the modulator, so they see one draw. The threshold and the gain are read inside the count run all the same, so that no figure depends on this.
+
+### Results
+
+Each corner was run once on the schematic with `signoff sim signoff/pavleak.toml kcount --corner CORNER --out build/sim/NAME -j 1` on 2026-12-24, nominal devices, positive polarity, the trim code from the bench's own search. Every figure below is printed by that run.
+
+| Figure | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| trim code, residual | 256, 14.9 uV | 256, 21.2 uV | 256, 10.9 uV | 256, 11.0 uV |
+| p | 0.99961 | 0.99934 | 0.99967 | 0.99959 |
+| offset per cycle | -14.4 uV | -20.1 uV | -10.4 uV | -11.0 uV |
+| comparator threshold | -0.194 mV | -0.031 mV | 0.011 mV | -0.182 mV |
+| gap between the decisions | 0.077 mV | -0.287 mV | -0.086 mV | 0.020 mV |
+| transfer gain | 0.910 | 0.916 | 0.975 | 0.919 |
+| phase I level of the model | 57.9 mV | 25.5 mV | 82.5 mV | 64.2 mV |
+| charged state on transistors | 52.5 mV | 23.2 mV | 80.6 mV | 58.6 mV |
+| K on transistors | 47 | 21 | 67 | 52 |
+| K of the model | 48 | 21 | 68 | 53 |
+| K of the model at zero threshold | 47 | 21 | 68 | 53 |
+| k_error (at most 3) | 1 | 0 | 1 | 1 |
+| CPU time of the command | 1258 s | 940 s | 1449 s | 1422 s |
+
+A negative gap means that the highest state decided 0 lies above the lowest decided 1, so the threshold is sharp only to that width. The operating points in power-down converged by gmin stepping at slow_cold and fast. At slow the two leak decks needed source stepping, and at tt the leak and count decks converged only by ngspice's transient fallback, as FC8 of the Design review of the first cut describes for the other whole-modulator benches. Every deck holds PD high for the first 2.5 us, so a start from the fallback has that long in power-down before release.
+
+A row on mismatch samples in CI would cost four such commands, each above 15 minutes of CPU, so the mismatch runs are kept outside CI and recorded with the count bench's runs.
+
+Four mismatch samples at tt were run outside CI on 2026-12-24 (`--samples 4`). Sample 2 met the row with k_error 2. In the other three the trim code of the trim deck left 306 to 932 uV per cycle, so phase I would leave the linear range, and those runs were stopped or refused. The cause is the trim deck's own mismatch draw (failure note "Count bench under mismatch: the trim code belongs to another draw"), and the record is in the count bench's runs.
+
+### Negative polarity on the first bench
 
 One negative-polarity phase II was run on the schematic at tt (`make kcount-negative`, which is
 `signoff sim signoff/pavleak.toml kcount_negative --corner tt`) on 2026-12-23, with the count bench as it stood
