@@ -12,6 +12,9 @@ vclk clksrc 0 pulse(0 {vddd} 0.25u 2n 2n 498n 1u)
 rclk clksrc clk 1k
 vpd pdsrc 0 pwl(0 {vddd} 1.6u {vddd} 1.602u 0)
 rpd pdsrc pd 1k
+* HOLD stands for the CMFB preset, a VDDA-level output that ends about 0.4 us after release.
+vhold holdsrc 0 pwl(0 {vdd} 2.0u {vdd} 2.002u 0)
+rhold holdsrc hold 1k
 
 * CODES
 vcode codesrc 0 dc 0
@@ -27,7 +30,7 @@ rinp inpsrc inp 1k
 rinn cm inn 1k
 
 * BLOCKS
-xclk clk pd ph1 ph1d ph2 ph2d strobe vddc 0 pavleak_clkgen
+xclk clk pd hold ph1 ph1d ph2 ph2d strobe vddc 0 pavleak_clkgen
 xdrv ph1 ph1d ph2 ph2d bit si1 si0 sr1 sr0 pd e1r e1rb e1s e1sb e1x e1xb e1g e1gb e2v e2vb e2ra e2rab
 + e2rb e2rbb e2g e2gb e2ta e2tab e2tb e2tbb rst rstb p1 p1b p2 p2b pdx pdxb vddc 0 pavleak_drive
 xcmp inp inn strobe pd bit bitb dout vdda vddd 0 pavleak_comp

@@ -18,6 +18,9 @@ TEST_LEVEL = 1.2e-3
 CYCLE_CAP = 320
 TCLK = 1e-6
 RELEASE = 2.5e-6
+# The clock generator starts phase 1 at the first CLK rise after the CMFB preset, which ends within a
+# period of release. PD falls on the rising edge one period before RELEASE, so cycle 0 starts at RELEASE.
+PD_RELEASE = RELEASE - TCLK
 VCM = 0.55
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 INCLUDE = re.compile(r"^\.inc(?:lude)?\s+(['\"]?)(\S+?)\1\s*$", re.IGNORECASE)
@@ -141,7 +144,7 @@ def leak_body(code, sign):
         "rsr0 sr0_s sel_ref0 1k",
     ])
     return f"""
-.param tclk=1u thigh=0.5u tedge={RELEASE} pdinit=1 vin=0 refhalf=0 speed=1 code={code}
+.param tclk=1u thigh=0.5u tedge={PD_RELEASE} pdinit=1 vin=0 refhalf=0 speed=1 code={code}
 {sources}
 
 * SELECTS
@@ -277,7 +280,7 @@ def count_body(code, polarity, step):
     read = "\n".join(f"let {name} = v({node})[last] gt 0.5" for name, node in
                      (("done", "done"), ("first", "first"), ("k_ovf", "k_ovf")))
     return f"""
-.param tclk=1u thigh=0.5u tedge={RELEASE} pdinit=1 vin=0 refhalf=0 speed=1 code={code}
+.param tclk=1u thigh=0.5u tedge={PD_RELEASE} pdinit=1 vin=0 refhalf=0 speed=1 code={code}
 {sources}
 {cosim_rig()}
 

@@ -20,7 +20,7 @@ rhi hi_src hi 1k
 xtrim hi 0 0 0 0 0 0 0 0 trimp trimn itrim pd pdb vdda vddd 0 pavleak_trim
 
 * BLOCKS
-xbias ibias speed pd pdb vcn vcp vbcm itrim vdda 0 pavleak_bias
+xbias ibias speed pd pdb vcm vcn vcp vbcm itrim vdda 0 pavleak_bias
 xota inp inn outp outn cmc trimp trimn ibias vcn vcp pd pdb vdda 0 pavleak_ota
 * The SC CMFB has no DC operating point of its own, so CMC is held by a source. The bisection below
 * sets it where the output common mode is at VCM, which is the CMFB's steady state.
@@ -63,6 +63,7 @@ let failures = 0
 let cm_i = 0
 let cm_next = 0
 let cmc_step = 0
+let cmc_end = 0
 let vin_p = 0.55
 let cmc_center = 0
 let vbcm_center = 0
@@ -89,7 +90,10 @@ while pass > 0
   let found = 0
   while found < 2
     let cmc_step = (cmc_hi - cmc_lo) / 20
-    dc vcmc $&cmc_lo $&cmc_hi $&cmc_step
+* The sweep runs half a step past the bracket, since rounding can drop its last point, and a crossing in
+* the last interval was then missed.
+    let cmc_end = cmc_hi + cmc_step / 2
+    dc vcmc $&cmc_lo $&cmc_end $&cmc_step
     let cm = (v(outp) + v(outn)) / 2
     let diff = v(outp) - v(outn)
     let cmc_points = v(cmc)

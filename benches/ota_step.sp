@@ -11,8 +11,10 @@ ota_step integrator settling to 0.1 percent, largest step, fast mode
 * SELECTS
 * Cycles 0 to 2 sample VCM while the bias wakes, cycle 3 takes the input straight, cycles 4 and 5 crossed.
 * Each change falls in the middle of the low phase.
-vsi1 si1_s 0 pwl(0 {vddd} {tedge+2*tclk+2u} {vddd} {tedge+2*tclk+2u+2n} 0)
-vsi0 si0_s 0 pwl(0 0 {tedge+3*tclk+2u} 0 {tedge+3*tclk+2u+2n} {vddd})
+* PD falls on a rising CLK edge, and the clock generator starts phase 1 one period later, at the first
+* rise after the CMFB preset. The select changes fall in the same cycles of the conversion as before.
+vsi1 si1_s 0 pwl(0 {vddd} {tedge+3*tclk+2u} {vddd} {tedge+3*tclk+2u+2n} 0)
+vsi0 si0_s 0 pwl(0 0 {tedge+4*tclk+2u} 0 {tedge+4*tclk+2u+2n} {vddd})
 rsi1 si1_s sel_in1 1k
 rsi0 si0_s sel_in0 1k
 vsr0 sr0_s 0 {vddd}
@@ -22,7 +24,7 @@ rsr1 sel_ref1 0 1k
 .control
 set num_threads=1
 save v(xdut.outp) v(xdut.outn) v(xdut.ph2)
-tran 2n 24.5u
+tran 2n 28u
 let y = v(xdut.outp) - v(xdut.outn)
 let worst = 0
 let k = 4

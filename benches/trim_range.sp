@@ -4,6 +4,7 @@ Trim range and largest step between adjacent codes, input-referred, both speeds
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
+vcm vcm 0 0.55
 ib vdda ibias 1u
 rib ibias 0 10meg
 ib2 vdda ibias2 1u
@@ -17,7 +18,7 @@ rhi hi_src hi 1k
 
 * OTA AT CODE 256
 * This copy gives the operating point of the folding nodes and the pair's transconductance.
-xbias ibias speed lo hi vcn vcp vbcm itrim vdda 0 pavleak_bias
+xbias ibias speed lo hi vcm vcn vcp vbcm itrim vdda 0 pavleak_bias
 xtrim hi lo lo lo lo lo lo lo lo trimp trimn itrim lo hi vdda vddd 0 pavleak_trim
 xota inp inn outp outn cmc trimp trimn ibias vcn vcp lo hi vdda 0 pavleak_ota
 vcmc cmc 0 0.7
@@ -33,7 +34,7 @@ itn 0 trimn dc 0 ac 0
 * A second bias and trim drive sources held at the folding-node levels of the copy above. The trim
 * current enters the same nodes as the pair's drain currents, so its input-referred value is the
 * differential current over the pair's transconductance at that operating point.
-xbias2 ibias2 speed lo hi vcn2 vcp2 vbcm2 itrim2 vdda 0 pavleak_bias
+xbias2 ibias2 speed lo hi vcm vcn2 vcp2 vbcm2 itrim2 vdda 0 pavleak_bias
 vt8 t8_src 0 0
 vt7 t7_src 0 0
 vt6 t6_src 0 0
@@ -66,6 +67,7 @@ let round = 0
 let cmc_lo = 0
 let cmc_hi = 0
 let cmc_step = 0
+let cmc_end = 0
 let root = 0.7
 let found = 0
 let tries = 0
@@ -115,7 +117,10 @@ while round < 2
   let tries = 0
   while found < 2
     let cmc_step = (cmc_hi - cmc_lo) / 20
-    dc vcmc $&cmc_lo $&cmc_hi $&cmc_step
+* The sweep runs half a step past the bracket, since rounding can drop its last point, and a crossing in
+* the last interval was then missed.
+    let cmc_end = cmc_hi + cmc_step / 2
+    dc vcmc $&cmc_lo $&cmc_end $&cmc_step
     let cm = (v(outp) + v(outn)) / 2
     let cmc_points = v(cmc)
     let n = length(cmc_points)

@@ -35,16 +35,21 @@ let vcn_at = vector(decisions)
 let vcp_at = vector(decisions)
 let vbcm_at = vector(decisions)
 let n = 0
+* The common mode and the preset are read at the strobe, as the comparator sees them. The bias lines are
+* read 20 ns before it, at the end of the phase before, since the phase change just before the strobe
+* kicks each gate line by a few mV for some tens of ns (VCP by +4 mV at ff), and the first decision after
+* the start has no such kick. The kick is charge on the line, not a change of its current.
 while n < decisions
   let edge_count = n + 1
   meas tran t_strobe when v(xdut.strobe)=$&half rise=$&edge_count
+  let t_quiet = t_strobe - 20n
   meas tran cm_now find vocm at=$&t_strobe
   meas tran pre_now find v(xdut.xcore.xcmfb.pre) at=$&t_strobe
-  meas tran nb_now find v(ibias) at=$&t_strobe
-  meas tran itrim_now find v(xdut.itrim) at=$&t_strobe
-  meas tran vcn_now find v(xdut.vcn) at=$&t_strobe
-  meas tran vcp_now find v(xdut.vcp) at=$&t_strobe
-  meas tran vbcm_now find v(xdut.vbcm) at=$&t_strobe
+  meas tran nb_now find v(ibias) at=$&t_quiet
+  meas tran itrim_now find v(xdut.itrim) at=$&t_quiet
+  meas tran vcn_now find v(xdut.vcn) at=$&t_quiet
+  meas tran vcp_now find v(xdut.vcp) at=$&t_quiet
+  meas tran vbcm_now find v(xdut.vbcm) at=$&t_quiet
   let t_decision[n] = t_strobe
   let cm_at[n] = cm_now
   let pre_at[n] = pre_now
@@ -80,6 +85,7 @@ end
 * DECISION TABLE
 echo "decision  t_us  preset  cm_mv  nb_mv  itrim_mv  vcn_mv  vcp_mv  vbcm_mv"
 let n = 0
+let t_quiet = 0
 while n < decisions
   let t_us = (t_decision[n] - trelease)*1e6
   let pre_on = pre_at[n] gt halfa

@@ -1,4 +1,4 @@
-.subckt pavleak_bias IBIAS SPEED PD PDB VCN VCP VBCM ITRIM VDDA VSS
+.subckt pavleak_bias IBIAS SPEED PD PDB VCM VCN VCP VBCM ITRIM VDDA VSS
 
 * REFERENCE
 * IBIAS is the mirror gate itself and runs on to the OTA. In slow mode xrb joins xra, so every mirror output falls to one fifth.
@@ -11,22 +11,16 @@ xinv SPEEDB SPEED VDDA VSS sg13g2_inv_1
 xsr RS PDB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.0400p ad=2.0400p ps=12.680u pd=12.680u $ series PD device of every NMOS branch here, 4.5 uA at about the OTA's drop
 
 * CMC REPLICA
-* A 4/13 copy of one OTA half, with the folding source, both cascodes, a tail copy and a sink. Every device
-* sits at the OTA's own drain voltage except the two drains on VBCM itself, which are cascoded. VCM is not
-* a port here, so no input device at VCM can set the tail copy's drain. Half the tail copy takes its drain
-* level from a two-diode stack, which runs high when cold, and half from VCP, which follows VDDA. Their
-* errors over the corners have opposite signs and the currents add. The tail copy also carries the trim's
-* share of the folding current at mid code.
+* A 4/13 copy of one OTA half: folding source, input device with its gate at VCM, tail copy, both cascodes
+* and a sink. Every device below the cascodes sits at the OTA's own drain voltage, since the input copy
+* sets the tail copy's drain one gate-source voltage below VCM as the input pair sets the OTA's tail. Only
+* the two drains on VBCM differ from the OTA's outputs, and both are cascoded. The input and tail copies
+* also carry the trim's share of the folding current at mid code, each at the OTA device's own density.
 xrs RX VBCM PT VDDA sg13_lv_pmos w=10.80u l=1u ng=4 as=2.2950p ad=2.2950p ps=15.200u pd=15.200u $ gm/ID 20 at 2uA, L 1u: four fingers of the OTA folding source, same density
 xrc VBCM VCP RX VDDA sg13_lv_pmos w=10.80u l=1u ng=4 as=2.2950p ad=2.2950p ps=15.200u pd=15.200u $ gm/ID 20 at 2uA, L 1u: OTA cascode finger at its density, so RX sits at the folding node's level
-xri VBCM VG2 RT VSS sg13_lv_nmos w=1.75u l=2u ng=1 as=0.5950p ad=0.5950p ps=4.180u pd=4.180u $ gm/ID 24 at 0.86uA, L 2u: follower that sets RT from the diode stack
-xrv VBCM VCP RV VSS sg13_lv_nmos w=1.75u l=2u ng=1 as=0.5950p ad=0.5950p ps=4.180u pd=4.180u $ gm/ID 24 at 0.86uA, L 2u: follower that sets RV from VCP
-xrt RT IBIAS RS VSS sg13_lv_nmos w=3.38u l=2u ng=2 as=0.8619p ad=0.8619p ps=6.090u pd=6.090u $ gm/ID 22 at 0.86uA, L 2u: half the tail copy, 1.54 tail units and 0.18 for the trim's 0.6 uA a side
-xrw RV IBIAS RS VSS sg13_lv_nmos w=3.38u l=2u ng=2 as=0.8619p ad=0.8619p ps=6.090u pd=6.090u $ gm/ID 22 at 0.86uA, L 2u: other half of the tail copy
-xpg VG2 VBCM PT VDDA sg13_lv_pmos w=2.70u l=1u ng=1 as=0.9180p ad=0.9180p ps=6.080u pd=6.080u $ gm/ID 20 at 0.5uA, L 1u: feeds the follower's gate stack
-xg1 VG2 VG2 VG1 VSS sg13_lv_nmos w=1.03u l=2u ng=1 as=0.3502p ad=0.3502p ps=2.740u pd=2.740u $ gm/ID 24 at 0.5uA, L 2u: xri's density, so its gate-source voltage cancels xri's
-xg2 VG1 VG1 RS VSS sg13_lv_nmos w=4.30u l=4u ng=1 as=1.4620p ad=1.4620p ps=9.280u pd=9.280u $ RT level, tuned to the OTA tail's drain at tt; both follow VSS rather than VDDA
-xrn VBCM VCN RZ VSS sg13_lv_nmos w=1.79u l=2u ng=1 as=0.6086p ad=0.6086p ps=4.260u pd=4.260u $ gm/ID 24 at 0.31uA, L 2u: OTA NMOS cascode at its density
+xri RX VCM RT VSS sg13_lv_nmos w=16.28u l=2u ng=2 as=4.1514p ad=4.1514p ps=25.440u pd=25.440u $ gm/ID 26 at 1.81uA, L 2u: input device at the pair's density, gate at VCM as the pair's are
+xrt RT IBIAS RS VSS sg13_lv_nmos w=7.08u l=2u ng=4 as=1.5045p ad=1.5045p ps=10.550u pd=10.550u $ gm/ID 22 at 1.81uA, L 2u: tail copy, 1.54 uA of the half tail and 0.27 uA for the trim's 0.88 uA a side
+xrn VBCM VCN RZ VSS sg13_lv_nmos w=1.80u l=2u ng=1 as=0.6120p ad=0.6120p ps=4.280u pd=4.280u $ gm/ID 24 at 0.31uA, L 2u: OTA NMOS cascode at its density
 xrk RZ IBIAS RS VSS sg13_lv_nmos w=1.21u l=2u ng=1 as=0.4114p ad=0.4114p ps=3.100u pd=3.100u $ gm/ID 22 at 0.31uA, L 2u: 0.62 of a sink unit, so RZ sits at the sinks' level
 
 * RELEASE KICK
@@ -36,7 +30,7 @@ xik KICK PDB VDDA VSS sg13g2_inv_1
 xck VBCM KICK cap_cmim w=24.5u l=24.5u $ 900 fF, a kick past the working level at every corner against the VBCM and CMC load; also damps the replica loop
 
 * PMOS OUTPUTS
-xpt ITRIM VBCM PT VDDA sg13_lv_pmos w=5.40u l=1u ng=2 as=1.3770p ad=1.3770p ps=9.120u pd=9.120u $ gm/ID 20 at 1uA, L 1u: trim reference current, two folding-source fingers
+xpt ITRIM VBCM PT VDDA sg13_lv_pmos w=8.10u l=1u ng=3 as=1.8360p ad=1.8360p ps=12.160u pd=12.160u $ gm/ID 20 at 1.5uA, L 1u: trim reference current, three folding-source fingers; 1.5 uA holds trim_range at slow_cold with the replica at the OTA's own drain voltages
 xpn VCN VBCM PT VDDA sg13_lv_pmos w=3.56u l=1u ng=1 as=1.2104p ad=1.2104p ps=7.800u pd=7.800u $ gm/ID 20 at 0.66uA, L 1u: feeds the NMOS cascode bias; 0.66 uA leaves the sinks their 0.16 V when hot
 xsp PT PD VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=1 as=2.0400p ad=2.0400p ps=12.680u pd=12.680u $ series PD device of every PMOS branch here, 4.5 uA at about the OTA's drop
 

@@ -1,13 +1,41 @@
-.subckt pavleak_clkgen CLK PD PH1 PH1D PH2 PH2D STROBE VDDD VSS
+.subckt pavleak_clkgen CLK PD HOLD PH1 PH1D PH2 PH2D STROBE VDDD VSS
+
+* START LATCHES
+* HOLD is the CMFB preset, high in PD and for about 0.4 us after release. The phases start only once it has
+* ended, and always with a whole phase 1: a phase 2 under the preset would integrate the DAC step into
+* clamped outputs, and a phase 1 cut short would sample the input in part.
+* A rises while CLK is low once PD and HOLD have fallen: A = NOT(PD or HOLD or (AB and CLK)), an AOI211 with
+* AB fed back. PD stops the phases at once, whatever the preset's own delay.
+* CLK enters as a gate input only, so no node beyond this gate's own stack toggles in PD.
+xnha0 A PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ AOI211 pull-down, holds A low in PD; minimum width
+xnha1 A HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ AOI211 pull-down, holds A low under the preset
+xnha2 A AB NHA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ AOI211 pull-down stack
+xnha3 NHA CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ AOI211 pull-down stack
+xpha0 PHP PD VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ AOI211 pull-up stack, off in PD; L 0.2u for leakage
+xpha1 PHA HOLD PHP VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ AOI211 pull-up stack
+xpha2 A AB PHA VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ AOI211 pull-up
+xpha3 A CLK PHA VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ AOI211 pull-up
+xnab AB A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, off in PD; minimum width
+xpab AB A VDDD VDDD sg13_lv_pmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, on in PD; drives two gates only
+* EN then rises with the next CLK high and stays up until A falls: ENB = NOT((EN or CLK) and A), an OAI21.
+xnen1 ENB EN NEN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ OAI21 pull-down, minimum width for low leakage
+xnen2 ENB CLK NEN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ OAI21 pull-down
+xnen3 NEN A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ OAI21 pull-down, off in PD
+xpen1 PEN EN VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ OAI21 pull-up stack; L 0.2u for leakage
+xpen2 ENB CLK PEN VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ OAI21 pull-up stack
+xpen3 ENB A VDDD VDDD sg13_lv_pmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds ENB high in PD, static
+* Initial guess for the operating point only. PD forces these levels, but without the guess the
+* operating point at ss -40 C fails in gmin and source stepping alike.
+.nodeset v(A)=0 v(AB)=1 v(EN)=0 v(ENB)=1
+xnei EN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, feeds the latch and the gate
+xpei EN ENB VDDD VDDD sg13_lv_pmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ off in PD; narrow, L 0.2u for leakage
 
 * CLOCK GATE
-* CLK reaches this one NAND only, so nothing behind it toggles in PD.
-xnpd PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static, minimum useful width for low leakage
-xppd PDB PD VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ L 0.2u leaks a quarter of the 0.13u device when hot
+* CLK reaches the latch and this one NAND only, so nothing behind them toggles in PD.
 xncg1 CG CLK NCG VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND stack, sized for a clean CLK threshold
-xncg2 NCG PDB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND stack
+xncg2 NCG EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND stack
 xpcg1 CG CLK VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND pull-up
-xpcg2 CG PDB VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND pull-up
+xpcg2 CG EN VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND pull-up
 xnc C CG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gated clock for phase 2
 xpc C CG VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gated clock for phase 2
 
@@ -19,8 +47,8 @@ xpn11 PN1 PH2D VDDD VDDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68
 xpn12 N1 CG PN1 VDDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NOR2 stack
 xnn21 N2 C VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ NOR3 pull-down
 xnn22 N2 PH1D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ NOR3 pull-down
-xnn23 N2 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ NOR3 pull-down, holds phase 2 low in PD
-xpn21 PN21 PD VDDD VDDD sg13_lv_pmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three-high stack, wider to match the NOR2 drive
+xnn23 N2 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ NOR3 pull-down, holds phase 2 low in PD and until phase 1 has begun
+xpn21 PN21 ENB VDDD VDDD sg13_lv_pmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three-high stack, wider to match the NOR2 drive
 xpn22 PN22 PH1D PN21 VDDD sg13_lv_pmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ NOR3 stack
 xpn23 N2 C PN22 VDDD sg13_lv_pmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ NOR3 stack
 

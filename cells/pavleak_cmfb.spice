@@ -1,13 +1,15 @@
-.subckt pavleak_cmfb OUTP OUTN CMC VCM VBCM P1 P1B P2 P2B PD PDB VDDA VSS
+.subckt pavleak_cmfb OUTP OUTN CMC VCM VBCM P1 P1B P2 P2B PD PDB PREO VDDA VSS
 
 * PRESET
 * PRE is asserted by PD and held for about 0.4 us after release, while the bias settles, so the sense
 * caps store VCM - VBCM only once VBCM has reached its working level. A slow charge of DLY sets the
-* time. A latch on the phases would do the same, but it holds either state in a static phase, and op
-* then settles it halfway.
+* time, 0.24 us at fast to 0.82 us at slow. The clock generator starts the phases only after PREO has
+* fallen. Timer currents copied from the folding sources on VBCM and from the VCN diode were tried: the
+* kick takes VBCM below its working level at release and VCN above its own, and the preset then ended
+* within 0.1 us, before VBCM had settled.
 xdch DLY PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ empties DLY in PD
 xden DS PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ stops the charge path in PD
-xdsl DLY VSS DS VDDA sg13_lv_pmos w=0.15u l=32u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ weak source of a few nA, charges DLY once in 0.2 to 0.7 us
+xdsl DLY VSS DS VDDA sg13_lv_pmos w=0.15u l=32u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ weak source of a few nA, charges DLY once in 0.2 to 0.8 us
 xdcp DLY VSS cap_cmim w=8.1u l=8.1u $ 100 fF timing cap
 
 * PRESET EDGES
@@ -51,13 +53,16 @@ xp5 RN P2B VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u 
 xn6 RI P2 VBCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, two 75 fF in series only
 xp6 RI P2B VBCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, two 75 fF in series only
 
-* POWER-DOWN LEVELS
-* The phases are both low in PD, so these hold the refresh caps at their P2 levels.
-xn10 RP PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
-xp10 RP PDB VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
-xn11 RN PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
-xp11 RN PDB VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
-xp12 RI PDB VBCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ VBCM is at VDDA in PD, so a PMOS alone passes it
+* PRESET LEVELS
+* In PD and through the preset, these hold the refresh caps at their P2 levels, so RI follows VBCM as it
+* settles. The phases start with phase 1 after the preset has ended, and P1 then lays a refresh cap charged
+* to the working VBCM across CMC rather than one charged to VDDA in PD.
+xn10 RP PRE VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
+xp10 RP PREB VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
+xn11 RN PRE VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
+xp11 RN PREB VCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
+xn12 RI PRE VBCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ passes VBCM near mid supply at ss -40 C
+xp12 RI PREB VBCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ passes VBCM at VDDA in PD
 
 * PRESET SWITCHES
 xn7 OUTP PREO VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ about 0.5 kohm at tt, holds the output CM within a few mV against the OTA
@@ -69,4 +74,5 @@ xp9 CMC PREB VBCM VDDA sg13_lv_pmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u
 
 * WIRE LOADS
 xcwc CMC VSS cparasitic c=5f $ CMC route to the OTA folding sources
+xcwh PREO VSS cparasitic c=10f $ preset run to the clock generator
 .ends pavleak_cmfb

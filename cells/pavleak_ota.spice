@@ -22,6 +22,14 @@ xmn2 SP NBO NS VSS sg13_lv_nmos w=3.92u l=2u ng=2 as=0.9996p ad=0.9996p ps=6.900
 xsn NS PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9000p ad=1.9000p ps=16.020u pd=16.020u $ 15 uA at a few mV; short for low leakage in PD
 xsp PS PD VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=2 as=3.8000p ad=3.8000p ps=31.020u pd=31.020u $ 15 uA at a few mV; short for low leakage in PD
 
+* FOLDING NODES IN PD
+* With the folding sources cut, the folding nodes and the tail would leak to VSS in PD, which leaves the pair
+* strongly inverted at VGS = VCM. Its channel charge, about 0.3 pC, then lands on the virtual grounds at
+* release and lifts their common mode by 0.12 V. Held at VDDA, the pair's drains let the tail rise until
+* the pair is off, so the pair starts from weak inversion as it works.
+xuf1 TRIMP PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ folding node to VDDA in PD; small, as its off leakage flows into the folding node
+xuf2 TRIMN PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ matched to xuf1
+
 * MIRROR GATE
 * The IBIAS pin rests at the PMU's compliance in PD. The tail and sink gates are cut from it there and held
 * low, and on release they follow it through a weak device, so the tail current rises after the bias

@@ -56,20 +56,20 @@ xs6 M6 RG VSS VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600
 xsc6 D6 ITRIM M6 VSS sg13_lv_nmos w=32u l=1u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 cascode fingers
 xs7 M7 RG VSS VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units
 xsc7 D7 ITRIM M7 VSS sg13_lv_nmos w=32u l=1u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 cascode fingers
-xp1 TRIMP U1 D1 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering, short and small for low charge
-xn1 TRIMN U1N D1 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xp2 TRIMP U2 D2 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xn2 TRIMN U2N D2 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xp3 TRIMP U3 D3 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xn3 TRIMN U3N D3 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xp4 TRIMP TRIM8 D4 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xn4 TRIMN U4N D4 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xp5 TRIMP U5 D5 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xn5 TRIMN U5N D5 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xp6 TRIMP U6 D6 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xn6 TRIMN U6N D6 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xp7 TRIMP U7 D7 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xn7 TRIMN U7N D7 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xp1 SP U1 D1 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering, short and small for low charge
+xn1 SN U1N D1 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xp2 SP U2 D2 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xn2 SN U2N D2 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xp3 SP U3 D3 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xn3 SN U3N D3 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xp4 SP TRIM8 D4 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xn4 SN U4N D4 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xp5 SP U5 D5 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xn5 SN U5N D5 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xp6 SP U6 D6 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xn6 SN U6N D6 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xp7 SP U7 D7 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xn7 SN U7N D7 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
 
 * BINARY BITS
 xb5 F5 RG VSS VSS sg13_lv_nmos w=16u l=10u ng=32 as=2.8050p ad=2.8050p ps=27.720u pd=27.720u $ 32 units
@@ -84,24 +84,24 @@ xb1 F1 RG VSS VSS sg13_lv_nmos w=1u l=10u ng=2 as=0.2550p ad=0.2550p ps=2.520u p
 xbc1 E1 ITRIM F1 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.2550p ad=0.2550p ps=2.520u pd=2.520u $ 2 cascode fingers
 xb0 F0 RG VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ 1 unit
 xbc0 E0 ITRIM F0 VSS sg13_lv_nmos w=0.5u l=1u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ 1 cascode finger
-xq5 TRIMP TRIM5 E5 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xr5 TRIMN B5N E5 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xq4 TRIMP TRIM4 E4 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xr4 TRIMN B4N E4 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xq3 TRIMP TRIM3 E3 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xr3 TRIMN B3N E3 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xq2 TRIMP TRIM2 E2 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xr2 TRIMN B2N E2 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xq1 TRIMP TRIM1 E1 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xr1 TRIMN B1N E1 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xq0 TRIMP TRIM0 E0 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
-xr0 TRIMN B0N E0 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xq5 SP TRIM5 E5 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xr5 SN B5N E5 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xq4 SP TRIM4 E4 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xr4 SN B4N E4 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xq3 SP TRIM3 E3 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xr3 SN B3N E3 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xq2 SP TRIM2 E2 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xr2 SN B2N E2 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xq1 SP TRIM1 E1 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xr1 SN B1N E1 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xq0 SP TRIM0 E0 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
+xr0 SN B0N E0 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ steering
 
 * FIXED UNIT
 * One unit always flows into TRIMN, so code 256 leaves 256 units on each side.
 xf FF RG VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ 1 unit
 xfc EF ITRIM FF VSS sg13_lv_nmos w=0.5u l=1u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ 1 cascode finger
-xfs TRIMN VDDD EF VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ always on, matches the steering drop
+xfs SN VDDD EF VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ always on, matches the steering drop
 
 * POWER-DOWN LEVELS
 * Each node between a unit and its cascode would float in PD, with both devices off.
@@ -119,6 +119,12 @@ xpdf2 F2 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=
 xpdf1 F1 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
 xpdf0 F0 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
 xpdff FF PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
+
+* OUTPUT SWITCHES
+* The OTA holds its folding nodes at VDDA in PD. These cut the array off them there, since 528 um of
+* cascode at zero gate voltage would otherwise leak about 5 uA from VDDA at ff 105 C.
+xop SP PD TRIMP VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6800p ad=0.6800p ps=4.680u pd=4.680u $ on while converting, a few mV at 0.6 uA; PMOS, since the folding node sits near VDDA
+xon SN PD TRIMN VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6800p ad=0.6800p ps=4.680u pd=4.680u $ matched to xop
 
 * WIRE LOADS
 xcwp TRIMP VSS cparasitic c=5f $ route to the OTA folding node
