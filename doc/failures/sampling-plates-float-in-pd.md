@@ -8,3 +8,6 @@
 - Fix: not in the bias or CMFB. The drive or the sampling network should hold the right plates at VCM and
   the left plates at an input in PD, or the clock generator should always start with phase 1. A bench-only
   clamp of the right plates to VCM during RST held the virtual grounds at 0.56 to 0.61 V instead.
+- Later fix: pavleak_drive now holds E1R and E1G high in PD, so both plates of Cs sit at VCM there, and the
+  clock generator starts with a whole phase 1 after the preset (failure note "The first phase 2 ran while the
+  preset clamped the outputs").
