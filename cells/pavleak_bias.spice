@@ -30,7 +30,7 @@ xik KICK PDB VDDA VSS sg13g2_inv_1
 xck VBCM KICK cap_cmim w=24.5u l=24.5u $ 900 fF, a kick past the working level at every corner against the VBCM and CMC load; also damps the replica loop
 
 * PMOS OUTPUTS
-xpt ITRIM VBCM PT VDDA sg13_lv_pmos w=8.10u l=1u ng=3 as=1.8360p ad=1.8360p ps=12.160u pd=12.160u $ gm/ID 20 at 1.5uA, L 1u: trim reference current, three folding-source fingers; 1.5 uA holds trim_range at slow_cold with the replica at the OTA's own drain voltages
+xpt ITRIM VBCM PT VDDA sg13_lv_pmos w=16.20u l=1u ng=6 as=3.2130p ad=3.2130p ps=21.280u pd=21.280u $ gm/ID 20 at 3uA, L 1u: trim reference current, six folding-source fingers; 3 uA into 1056 reference units
 xpn VCN VBCM PT VDDA sg13_lv_pmos w=3.56u l=1u ng=1 as=1.2104p ad=1.2104p ps=7.800u pd=7.800u $ gm/ID 20 at 0.66uA, L 1u: feeds the NMOS cascode bias; 0.66 uA leaves the sinks their 0.16 V when hot
 xsp PT PD VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=1 as=2.0400p ad=2.0400p ps=12.680u pd=12.680u $ series PD device of every PMOS branch here, 4.5 uA at about the OTA's drop
 

@@ -29,8 +29,8 @@ xc0 B0N TRIM0 VDDD VSS sg13g2_inv_1
 * Every source is a stack of one 0.5 um x 10 um unit under one 0.5 um x 1 um cascode finger, repeated, so
 * the weights are exact finger counts. The cascode diode xdc lifts ITRIM by one cascode gate-source voltage,
 * which holds every unit's drain at the reference diode's own level whatever the steering node does.
-xdc ITRIM ITRIM RG VSS sg13_lv_nmos w=264u l=1u ng=528 as=44.9650p ad=44.9650p ps=444.360u pd=444.360u $ 528 cascode fingers, the same density as every source's cascode
-xd RG RG VSS VSS sg13_lv_nmos w=264u l=10u ng=528 as=44.9650p ad=44.9650p ps=444.360u pd=444.360u $ 528 units, so the 512 steered units carry 0.97 ITRIM and the range at slow_cold is near 6.5 mV
+xdc ITRIM ITRIM RG VSS sg13_lv_nmos w=528u l=1u ng=1056 as=89.9300p ad=89.9300p ps=888.720u pd=888.720u $ 1056 cascode fingers, the same density as every source's cascode
+xd RG RG VSS VSS sg13_lv_nmos w=528u l=10u ng=1056 as=89.9300p ad=89.9300p ps=888.720u pd=888.720u $ 1056 units at 3 uA, the density of 528 at 1.5 uA; twice the units carry twice the current, so the gate lines settle 1.5 times faster for a third more gate
 xdpd RG PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ gate line to VSS in PD
 xipd ITRIM PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ cascode gate line to VSS in PD
 
@@ -38,8 +38,8 @@ xipd ITRIM PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680
 * PDB rises at release and pushes the charge of both gate lines in through the cascode diode at once,
 * which 1 uA alone takes over a microsecond to deliver. An overshoot drains fast through the diodes.
 * Entering PD, the falling PDB pulls ITRIM below VSS for a moment, until xipd takes it back.
-xck ITRIM PDB cap_cmim w=36.5u l=36.5u $ 2 pF, between the charge both lines hold at fast and at slow_cold
-xcbk PDB VSS cparasitic c=200f $ bottom plate to substrate, 10 % of the kick
+xck ITRIM PDB cap_cmim w=42u l=42u $ 2.7 pF, a third more than for 528 reference units, with the gate lines' charge
+xcbk PDB VSS cparasitic c=270f $ bottom plate to substrate, 10 % of the kick
 
 * SEGMENTS OF 64 UNITS
 xs1 M1 RG VSS VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units, about 170 nA fast
