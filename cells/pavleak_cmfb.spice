@@ -3,14 +3,15 @@
 * PRESET
 * PRE is asserted by PD and held for about 0.4 us after release, while the bias settles, so the sense
 * caps store VCM - VBCM only once VBCM has reached its working level. A slow charge of DLY sets the
-* time, 0.24 us at fast to 0.82 us at slow. The clock generator starts the phases only after PREO has
-* fallen. Timer currents copied from the folding sources on VBCM and from the VCN diode were tried: the
-* kick takes VBCM below its working level at release and VCN above its own, and the preset then ended
-* within 0.1 us, before VBCM had settled.
+* time through a poly resistor, which holds about 0.38 us over the device corners, where a weak PMOS ran
+* from 0.24 us at fast, too short for VBCM, to 0.82 us at slow. The clock generator starts the phases only
+* after PREO has fallen. Timer currents copied from the folding sources on VBCM and from the VCN diode
+* were tried: the kick takes VBCM below its working level at release and VCN above its own, and the
+* preset then ended within 0.1 us, before VBCM had settled.
 xdch DLY PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ empties DLY in PD
 xden DS PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ stops the charge path in PD
-xdsl DLY VSS DS VDDA sg13_lv_pmos w=0.15u l=32u as=0.0510p ad=0.0510p ps=0.980u pd=0.980u $ weak source of a few nA, charges DLY once in 0.2 to 0.8 us
-xdcp DLY VSS cap_cmim w=8.1u l=8.1u $ 100 fF timing cap
+xdr DS DLY VSS rhigh w=0.5u l=372u $ 1.1 Mohm, with 500 fF 0.69 RC = 0.38 us to mid supply; no current once DLY is full
+xdcp DLY VSS cap_cmim w=18.3u l=18.3u $ 500 fF timing cap
 
 * PRESET EDGES
 * DLY crosses the first threshold slowly, so two more stages square the edge. The CMC switch opens first and
@@ -65,12 +66,12 @@ xn12 RI PRE VBCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u
 xp12 RI PREB VBCM VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ passes VBCM at VDDA in PD
 
 * PRESET SWITCHES
-xn7 OUTP PREO VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ about 0.5 kohm at tt, holds the output CM within a few mV against the OTA
-xp7 OUTP PREOB VCM VDDA sg13_lv_pmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ PMOS half at mid supply
-xn8 OUTN PREO VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ matched to xn7
-xp8 OUTN PREOB VCM VDDA sg13_lv_pmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ matched to xp7
-xn9 CMC PRE VBCM VSS sg13_lv_nmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ CMC to VBCM; wide, since VBCM sits near mid supply at ss -40 C
-xp9 CMC PREB VBCM VDDA sg13_lv_pmos w=4u l=0.13u as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ PMOS half
+xn7 OUTP PREO VCM VSS sg13_lv_nmos w=8u l=0.6u as=2.7200p ad=2.7200p ps=16.680u pd=16.680u $ L 0.6u lowers the threshold, so it conducts at VCM at ss -40 C, where a 0.13u device is near cut-off and the outputs stood 17 mV off
+xp7 OUTP PREOB VCM VDDA sg13_lv_pmos w=8u l=0.2u as=2.7200p ad=2.7200p ps=16.680u pd=16.680u $ PMOS half at mid supply, as the sampling switches
+xn8 OUTN PREO VCM VSS sg13_lv_nmos w=8u l=0.6u as=2.7200p ad=2.7200p ps=16.680u pd=16.680u $ matched to xn7
+xp8 OUTN PREOB VCM VDDA sg13_lv_pmos w=8u l=0.2u as=2.7200p ad=2.7200p ps=16.680u pd=16.680u $ matched to xp7
+xn9 CMC PRE VBCM VSS sg13_lv_nmos w=8u l=0.6u as=2.7200p ad=2.7200p ps=16.680u pd=16.680u $ CMC to VBCM, which sits near mid supply at ss -40 C; L 0.6u for the lower threshold
+xp9 CMC PREB VBCM VDDA sg13_lv_pmos w=8u l=0.2u as=2.7200p ad=2.7200p ps=16.680u pd=16.680u $ PMOS half
 
 * WIRE LOADS
 xcwc CMC VSS cparasitic c=5f $ CMC route to the OTA folding sources

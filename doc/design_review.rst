@@ -112,3 +112,93 @@ column says what was run.
      - The drive's decode of every SEL_IN, SEL_REF and BIT state is checked on transistors (drive_decode). A
        whole-circuit bench that runs 33 phase I cycles at each POL against the model is not built yet.
      - drive_decode; the phase I bench is in signoff/pending.
+
+Review of the first cut
+-----------------------
+
+The first cut as landed was reviewed by reading every cell, the whole-modulator benches and their logs, and
+the pending list. The findings FC1 to FC10 below carry the same failing case as the review; the fix and the
+test or run are this project's. Figures name their run in runs/ or in README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - The output common mode sat 6 to 11 mV off VCM, since the VBCM replica's NMOS ran at other drain
+       voltages than the OTA's, and it was 35 to 128 mV off for five decisions after a falling-edge release.
+     - high
+     - A half-circuit replica in pavleak_bias with an input device on VCM (a new port), folding source,
+       tail copy, both cascodes and sink at the OTA's densities. The pair no longer sits strongly inverted
+       in PD (folding nodes held at VDDA), the phases start after the CMFB preset with a whole phase 1, and
+       the refresh caps hold their phase 2 charge through the preset.
+     - wake at every corner and edge, which prints cm_static_mv (2.1 to 3.2 mV in runs/wake_fast.md,
+       attempt 6); wake_slow. The common mode still reads up to +20 mV at the first decisions at slow_cold
+       and +15 mV on a rising-edge release at fast; wake_fast stays in signoff/pending.
+   * - FC2
+     - The trim reference's gate line, about 18 pF, reached 1 % of its current 2.2 us after release, and
+       the wake bench did not look at it.
+     - high
+     - The wake bench checks IBIAS, ITRIM, VCN, VCP and VBCM. A 2.7 pF kick from PDB moves the gate lines'
+       charge at release, and the reference runs 1056 units at 3 uA, 1.5 times faster than 528 at 1.5 uA.
+       ITRIM still sets the wake time on a rising-edge release; runs/wake_fast.md gives the bound of this
+       array and the change that would meet it.
+     - wake; trim_wake (project row, the differential trim current within 1 % at full code, pending).
+   * - FC3
+     - The trim was searched on the bare OTA, without the switches' charge and leakage.
+     - high
+     - benches/trim.sp searches on the clocked modulator with the input grounded and the feedback at VCM,
+       and fits each code's offset from the state's drift. The count bench takes its code from that search.
+       After the FC1 replica the trim reference was re-ratioed to 1.5 uA and then 3 uA into twice the units,
+       which holds trim_range at slow_cold.
+     - offset_trimmed with 8 samples at every corner; trim_range; runs/offset_trimmed.md.
+   * - FC4
+     - A thermometer carry with mismatch stepped by about 0.46 LSB sigma on top of the nominal step, and
+       trim_step had no samples.
+     - medium
+     - A cascoded array of 0.5 x 10 um units with 0.5 x 1 um cascode fingers, and 8 samples on trim_step.
+     - trim_step with 8 samples (project row). It is missed at slow even on nominal devices; runs/trim_step.md
+       holds five attempts and the analysis that this array cannot meet it with the range set at slow_cold.
+   * - FC5
+     - The count bench could not start at ss -40 C.
+     - high
+     - benches/kcount.py starts in PD, charges Ci on transistors with the feedback zeroed, reads the state at
+       the first phase II strobe and hands it to the model, with the comparator threshold and the
+       integrator's transfer gain of the same run.
+     - kcount at every corner.
+   * - FC6
+     - The model's count left out the comparator threshold; kcount ran on nominal devices only.
+     - medium
+     - The model takes the threshold and the gain measured in the same run. Mismatch samples are run outside
+       CI, since each takes 16 to 24 minutes of one core.
+     - runs/kcount.md (4 samples at tt, recorded); the mismatch row is listed in signoff/pending.
+   * - FC7
+     - In PD the bias shunted the PMU's 1 uA to VSS, and ipd counted two supplies only.
+     - medium
+     - Nothing shunts IBIAS in PD: the pin rises to the PMU source's compliance and the IP draws no bias
+       current. The rig's PMU source is a PMOS mirror with real compliance, and ipd counts every pin. The
+       datasheet states what the IP needs from the PMU in PD.
+     - ipd at fast and 105 C.
+   * - FC8
+     - Operating points converged only by ngspice's transient fallback, since nodes floated in PD.
+     - medium
+     - Both plates of Cs sit at VCM in PD, the folding nodes at VDDA, the OTA's tail and sink gates at VSS,
+       and the start latch carries a nodeset at its PD levels. sc_ron, a static bench whose instances leave
+       cap plates with every switch open by construction, still needs the fallback, and signoff/pending
+       says so.
+     - Every bench's log; signoff notes a fallback.
+   * - FC9
+     - Split supplies, VDDA and VDDD apart within 1.08 to 1.32 V, were never tried.
+     - medium
+     - Not made yet: the crossings are part of a later step.
+     - signoff/pending (crossings).
+   * - FC10
+     - A decision taken under the CMFB preset would count as valid.
+     - low
+     - The wake bench calls a decision valid only with the preset off at it and at every later one.
+     - wake.

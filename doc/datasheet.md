@@ -38,6 +38,17 @@ v = (2 n1 / N - 1) FS, where n1 is the count of ones. In phi1 the left plate of 
 output and its right plate sits at VCM; the right plate opens first. In phi2 the left plate takes the DAC-mux
 output and the right plate joins the virtual ground, which gives y[n+1] = p y[n] + (Cs/Ci)(x[n] - d[n]).
 
+**Power-down and start.** In PD the integrator is reset, both plates of each Cs and the refresh caps sit at
+their working levels, the OTA's folding nodes at VDDA, and the CMFB is preset with the outputs at VCM. The IP
+draws no current from IBIAS in PD: nothing shunts the pin, which rises to the PMU source's compliance, so the
+PMU may leave its source on. It must deliver its 1 uA again from the moment PD falls, and VCM must be up in PD,
+since the CMFB preset and the replica take their level from it. After PD falls, the CMFB
+preset holds for 0.24 us (ff) to 0.82 us (ss 105 C); the phases start at the first CLK rise that follows a CLK
+low with the preset off, always with a whole phi1, and the first decision is taken there. A release on a
+falling edge thus gives the first decision 0.5 or 1.5 us later, a release on a rising edge 1.0 us later. The
+sequencer counts CLK from the release, so by this rule (not simulated with the sequencer) a leakage test
+should start two or more cycles after PD falls, or its first charging cycle finds the phases still stopped.
+
 The leakage test uses the same capacitors, OTA and comparator. The tester trims the offset first, runs phase I
 and phase II at both polarities with a 1.2 mV test level, and hands the counts to the solver
 (`make solve KP=.. KN=..`).
