@@ -3,14 +3,14 @@
 * PRESET
 * PRE is asserted by PD and held for about 0.4 us after release, while the bias settles, so the sense
 * caps store VCM - VBCM only once VBCM has reached its working level. A slow charge of DLY sets the
-* time through a poly resistor, which holds about 0.38 us over the device corners, where a weak PMOS ran
-* from 0.24 us at fast, too short for VBCM, to 0.82 us at slow. The clock generator starts the phases only
+* time through a poly resistor: 0.37 us at fast to 0.75 us at slow_cold, where a weak PMOS ran from
+* 0.24 us at fast, too short for VBCM, to 0.82 us at slow. The clock generator starts the phases only
 * after PREO has fallen. Timer currents copied from the folding sources on VBCM and from the VCN diode
 * were tried: the kick takes VBCM below its working level at release and VCN above its own, and the
 * preset then ended within 0.1 us, before VBCM had settled.
 xdch DLY PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ empties DLY in PD
 xden DS PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ stops the charge path in PD
-xdr DS DLY VSS rhigh w=0.5u l=372u $ 1.1 Mohm, with 500 fF 0.69 RC = 0.38 us to mid supply; no current once DLY is full
+xdr DS DLY VSS rhigh w=0.5u l=372u $ 1.1 Mohm; with 500 fF, 0.69 RC = 0.38 us to mid supply at 27 C; no current once DLY is full
 xdcp DLY VSS cap_cmim w=18.3u l=18.3u $ 500 fF timing cap
 
 * PRESET EDGES

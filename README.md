@@ -88,4 +88,5 @@ which CI prints, with the best figure and the reason of each. The locked limits 
 | sizing/ | the gm/ID tables and the sizing script |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | datasheet, design review, notes of design failures |
+| runs/ | records of runs made outside CI and of the attempts on unmet rows |
 | tests/ | pytest suite, logic benches, test cases |

@@ -43,7 +43,7 @@ their working levels, the OTA's folding nodes at VDDA, and the CMFB is preset wi
 draws no current from IBIAS in PD: nothing shunts the pin, which rises to the PMU source's compliance, so the
 PMU may leave its source on. It must deliver its 1 uA again from the moment PD falls, and VCM must be up in PD,
 since the CMFB preset and the replica take their level from it. After PD falls, the CMFB
-preset holds for 0.24 us (ff) to 0.82 us (ss 105 C); the phases start at the first CLK rise that follows a CLK
+preset holds for 0.37 us (ff 1.32 V -40 C) to 0.75 us (ss 1.08 V -40 C); the phases start at the first CLK rise that follows a CLK
 low with the preset off, always with a whole phi1, and the first decision is taken there. A release on a
 falling edge thus gives the first decision 0.5 or 1.5 us later, a release on a rising edge 1.0 us later. The
 sequencer counts CLK from the release, so by this rule (not simulated with the sequencer) a leakage test

@@ -131,6 +131,28 @@ phases start: ITRIM is 0.71 mV off at tt and 3.2 mV at slow against 0.33 mV, and
 is +15 mV (the preset ends at 0.24 us, with VBCM still 10 mV under its level). At slow_cold the common mode
 reads +18 to +20 mV at the first decisions and comes down by a third a cycle.
 
+## Attempt 7, 2026-12-24, commit 8059a9c
+
+The output and CMC preset switches 8 um wide with 0.6 um NMOS, which conduct at mid supply at ss -40 C
+(the 0.13 um switches left the outputs 17 mV off VCM under the preset there), and the preset's timer on a
+1.1 Mohm poly resistor and 500 fF: 0.37 us at fast, 0.47 us at tt, 0.55 us at slow and 0.75 us at
+slow_cold (the preset's end read from the r20 decks), where the weak PMOS ran from 0.24 us at fast, before
+VBCM had settled, to 0.82 us at slow.
+
+Command: `signoff sim signoff/pavleak.toml wake --corner CORNER --out build/sim/r20_wake_CORNER -j 2`.
+
+| Corner | Edge 0 | Edge 1 | Static common mode |
+|---|---|---|---|
+| tt | 1.52 | 2.02 | -2.6 mV |
+| slow | 1.51 | 2.02 | -1.0 mV |
+| slow_cold | 2.52 | 2.02 | +0.2 mV |
+| fast | 1.51 | 1.00 | -5.7 mV |
+
+The fast corner meets the row on both edges, and tt and slow on a falling-edge release. What is left is
+ITRIM alone: at the first decision of a rising-edge release (1.0 us) it is 0.70 mV off at tt, 3.0 mV at
+slow and 8.9 mV at slow_cold, and 1.2 mV at slow_cold 1.5 us after a falling-edge release, against 0.33 mV.
+The common mode is within 9 mV of VCM at every decision after the start at every corner.
+
 ## Analysis of what is left
 
 - ITRIM on edge 1: the gate lines carry about 13 pF of unit gate (1057 array units of 0.5 x 10 um, set by
