@@ -137,14 +137,15 @@ test or run are this project's. Figures name their run in runs/ or in README's r
        tail copy, both cascodes and sink at the OTA's densities. The pair no longer sits strongly inverted
        in PD (folding nodes held at VDDA), the phases start after the CMFB preset with a whole phase 1, and
        the refresh caps hold their phase 2 charge through the preset.
-     - wake at every corner and edge, which prints cm_static_mv (2.1 to 3.2 mV in runs/wake_fast.md,
-       attempt 6); wake_slow. The common mode still reads up to +20 mV at the first decisions at slow_cold
-       and +15 mV on a rising-edge release at fast; wake_fast stays in signoff/pending.
+     - wake at every corner and edge, which prints cm_static_mv (0.2 to 5.7 mV in runs/wake_fast.md,
+       attempt 7); wake_slow. The common mode is within 9 mV of VCM at every decision after the start;
+       wake_fast stays in signoff/pending for ITRIM (FC2).
    * - FC2
      - The trim reference's gate line, about 18 pF, reached 1 % of its current 2.2 us after release, and
        the wake bench did not look at it.
      - high
-     - The wake bench checks IBIAS, ITRIM, VCN, VCP and VBCM. A 2.7 pF kick from PDB moves the gate lines'
+     - The wake bench checks IBIAS, ITRIM, VCN, VCP and VBCM, read at the end of the phase before each
+       strobe, where the phase change's kick on the lines has passed. A 2.7 pF kick from PDB moves the gate lines'
        charge at release, and the reference runs 1056 units at 3 uA, 1.5 times faster than 528 at 1.5 uA.
        ITRIM still sets the wake time on a rising-edge release; runs/wake_fast.md gives the bound of this
        array and the change that would meet it.

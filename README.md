@@ -19,27 +19,28 @@ fits p and the residual offset from the counts of both polarities.
 
 ## Results
 
-All figures come from the schematic netlists (no layout is drawn), from `signoff run signoff/pavleak.toml` in a
-clean clone of commit cd5aa0c on 2026-12-24 unless the row says otherwise. The full lists of corners and project
-rows are in build/signoff/pavleak/spec/table.md after a run.
+All figures come from the schematic netlists (no layout is drawn), from `signoff run signoff/pavleak.toml -j 8`
+on the design of commit 8059a9c on 2026-12-24 (55 minutes on 8 cores), unless the row says otherwise. The full
+lists of corners and project rows are in build/signoff/pavleak/spec/table.md after a run.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| ota_gain, least OTA gain over +-0.4 V | >= 60 dB | 60.6 dB | slow, fast mode | schematic | met |
+| ota_gain, least OTA gain over +-0.4 V | >= 60 dB | 60.7 dB | slow, fast mode | schematic | met |
 | ota_gain_max (project row), greatest gain | <= 74 dB | 72.3 dB | fast, fast mode | schematic | met |
-| ota_settle, 0.1 % settling of the largest step | <= 400 ns | 337 ns | slow | schematic | met |
-| ota_pm, differential loop phase margin | >= 60 deg | 78.0 deg | fast, fast mode | schematic | met |
-| cm_pm, common-mode loop phase margin | >= 45 deg | 83.3 deg | fast, fast mode | schematic | met |
-| trim_range, offset nulled each way | >= 6 mV | 6.65 mV | slow_cold | schematic | met |
-| trim_step (project row), largest step between codes | <= 50 uV | 48.9 uV | slow | schematic | met |
-| offset_trimmed, residual at the best code, 8 samples | <= 30 uV | 26.4 uV | slow, sample 7 | schematic | met |
+| ota_settle, 0.1 % settling of the largest step | <= 400 ns | 450.8 ns | slow_cold | schematic | unmet, pending |
+| ota_pm, differential loop phase margin | >= 60 deg | 80.9 deg in 6 of 8 runs; not measured at slow_cold in slow mode | tt | schematic | pending |
+| cm_pm, common-mode loop phase margin | >= 45 deg | 84.0 deg | fast, fast mode | schematic | met |
+| trim_range, offset nulled each way | >= 6 mV | 7.36 mV | slow_cold | schematic | met |
+| trim_step (project row), largest step between codes, 8 samples | <= 50 uV | 125.7 uV | tt, sample 8 | schematic | unmet, pending |
+| trim_wake (project row), trim current within 1 % after release | <= 0.9 us | 1.65 us | slow | schematic | unmet, pending |
+| offset_trimmed, residual at the best code, 8 samples | <= 30 uV | 31.6 uV; 2 of 32 runs not measured | fast, sample 8 | schematic | unmet, pending |
 | conversion_tt, 128-bit mean at -0.5, 0, +0.5 FS | <= 2 %FS | 0 %FS | tt | schematic | met |
 | conversion, same at every corner | <= 2 %FS | 0 %FS | every corner | schematic | met |
-| wake_fast, release to first valid decision | <= 2 us | 1.52 us at tt on a falling-edge release; no valid decision within 6 us at the other corners and edges | tt edge 0 | schematic | unmet, pending |
-| wake_slow (stretch) | <= 20 us | no valid decision within 48 us | every corner | schematic | unmet |
-| idd_fast, VDDA current converting | <= 40 uA | 19.6 uA | tt | schematic | met |
-| ipd, power-down current of both supplies | <= 500 nA | 289 nA, without the sequencer's cells | fast, 105 C | schematic | met |
-| kcount, count against the model | <= 3 | 1 at tt, slow and fast; the bench does not run at slow_cold | tt, slow, fast | schematic and model | pending |
+| wake_fast, release to first valid decision | <= 2 us | 2.52 us; met at fast on both edges and at tt and slow on a falling-edge release | slow_cold edge 0 | schematic | unmet, pending |
+| wake_slow (stretch) | <= 20 us | 4 of 8 runs with no valid decision within 48 us | | schematic | unmet |
+| idd_fast, VDDA current converting | <= 40 uA | 21.2 uA | tt | schematic | met |
+| ipd, power-down current of every pin | <= 500 nA | 490 nA, without the sequencer's cells | fast, 105 C | schematic | met |
+| kcount, count against the model | <= 3 | 1 at tt, 0 at slow and slow_cold; not measured at fast | tt | schematic and model | pending |
 | model_mean, model against transistors | <= 1.6 %FS | not built | | | pending |
 | model_sndr (stretch) | >= 60 dB | not built | | | pending |
 | logic_bench, failures | 0 | 0 | | Icarus | met |

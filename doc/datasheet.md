@@ -55,41 +55,42 @@ and phase II at both polarities with a 1.2 mV test level, and hands the counts t
 
 ## Performance
 
-Figures from the schematic at the CI corners (tt; ss 1.08 V 105 C; ss 1.08 V -40 C; ff 1.32 V -40 C). The worst
-column comes from `signoff run` in a clean clone of commit cd5aa0c on 2026-12-24. The typical column comes from
-the same run where the row is held at tt alone, and otherwise from `signoff sim` of the same netlists at tt on
-2026-12-23. The README's table lists every row with its limit and status.
+Figures from the schematic at the CI corners (tt; ss 1.08 V 105 C; ss 1.08 V -40 C; ff 1.32 V -40 C), from
+`signoff run signoff/pavleak.toml -j 8` on the design of commit 8059a9c on 2026-12-24; the typical column is
+the tt value of the same run. The README's table lists every row with its limit and status.
 
 | Quantity | Typical | Worst | Worst at |
 |---|---|---|---|
-| OTA DC gain over +-0.4 V, fast mode | 67.6 dB | 60.6 to 72.3 dB | slow and fast |
-| Differential loop phase margin | 80.8 deg | 78.0 deg | fast |
-| Common-mode loop phase margin | 83.6 deg | 83.3 deg | fast |
-| Integrator settling to 0.1 %, 0.375 V step | 266 ns | 337 ns | slow |
-| Trim range, each direction | 9.8 mV | 6.65 mV | slow_cold |
-| Largest trim step | 35.3 uV | 48.9 uV | slow |
-| Residual offset at the best code, 8 samples | 19.8 uV | 26.4 uV | slow |
+| OTA DC gain over +-0.4 V, fast mode | 67.7 dB | 60.7 to 72.3 dB | slow and fast |
+| Differential loop phase margin | 80.9 deg | not measured at slow_cold in slow mode | |
+| Common-mode loop phase margin | | 84.0 deg | fast |
+| Integrator settling to 0.1 %, 0.375 V step | 367 ns | 451 ns (over the 400 ns row) | slow_cold |
+| Trim range, each direction | 9.9 mV | 7.36 mV | slow_cold |
+| Largest trim step, 8 samples | | 125.7 uV (over the 50 uV row) | tt |
+| Residual offset at the best code, 8 samples | | 31.6 uV (over 30 uV); 2 runs not measured | fast |
 | 128-bit mean error at -0.5, 0, +0.5 FS | 0 %FS | 0 %FS | every corner |
-| VDDA current, fast mode, converting | 19.6 uA | | tt |
-| Power-down current, both supplies, CLK running | | 289 nA | ff 1.32 V 105 C |
+| VDDA current, fast mode, converting | 21.2 uA | | tt |
+| Power-down current, every pin, CLK running | | 490 nA | ff 1.32 V 105 C |
 | Comparator offset sigma | 3.4 mV | | tt, 16 samples |
-| Wake to the first valid decision, fast mode | 1.52 us (falling-edge release) | unmet | see signoff/pending |
+| Wake to the first valid decision, fast mode | 1.52 us (falling edge), 2.02 us (rising edge) | 2.52 us | ss 1.08 V -40 C, falling edge |
 
-The output common mode settles about 10 mV from VCM, which fails the 10 mV condition of the wake row at most
-corners. Noise is not simulated: ngspice's transient is noiseless, and the kT/C estimate of the plan
-(4kT/Cs, 129 uV per cycle differentially with Cs = 1 pF) is not yet in the model.
+The output common mode settles within 6 mV of VCM at every corner (the wake bench's cm_static_mv). The wake
+row is met at ff on both edges and at tt and ss 105 C on a falling-edge release; elsewhere the trim
+reference's gate lines set it (runs/wake_fast.md). Noise is not simulated: ngspice's transient is noiseless,
+and the kT/C estimate of the plan (4kT/Cs, 129 uV per cycle differentially with Cs = 1 pF) is not yet in the
+model.
 
 ## Blocks
 
-| Block | MOS devices | Job |
+| Block | MOS devices, kit cells counted by their transistors | Job |
 |---|---|---|
-| pavleak_bias | 18 | IBIAS mirror, 5:1 speed ratio, VBCM replica, PD gating |
-| pavleak_ota | 13 | folded cascode, 13 uA in fast mode |
-| pavleak_cmfb | 40 | switched-capacitor CMFB with power-down preset |
-| pavleak_trim | 102 | 9-bit offset-binary current trim, thermometer-coded upper bits |
+| pavleak_bias | 25 | IBIAS mirror, 5:1 speed ratio, VBCM replica, PD gating |
+| pavleak_ota | 17 | folded cascode, 13 uA in fast mode |
+| pavleak_cmfb | 43 | switched-capacitor CMFB with power-down preset |
+| pavleak_trim | 133 | 9-bit offset-binary current trim, thermometer-coded upper bits |
 | pavleak_sc | 46 | capacitors, bottom-plate switches, Ci reset, input and DAC/test muxes |
 | pavleak_comp | 29 | StrongARM latch, SR latch, DOUT buffer |
-| pavleak_clkgen | 40 | non-overlapping phases, strobe, clock gate |
+| pavleak_clkgen | 56 | start latch, non-overlapping phases, strobe, clock gate |
 | pavleak_drive | 126 | switch enables and complements from phases, BIT and the mux codes |
 
 The device sizes and the reason for each are beside the devices in cells/. `make sizing` rewrites the sized
