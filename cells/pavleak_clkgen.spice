@@ -1,7 +1,7 @@
 .subckt pavleak_clkgen CLK PD HOLD PH1 PH1D PH2 PH2D STROBE VDDD VSS
 
 * START LATCHES
-* HOLD is the CMFB preset, high in PD and for about 0.4 us after release. The phases start only once it has
+* HOLD is the CMFB preset, high in PD and for 0.37 to 0.75 us after release over the corners. The phases start only once it has
 * ended, and always with a whole phase 1: a phase 2 under the preset would integrate the DAC step into
 * clamped outputs, and a phase 1 cut short would sample the input in part.
 * A rises while CLK is low once PD and HOLD have fallen: A = NOT(PD or HOLD or (AB and CLK)), an AOI211 with

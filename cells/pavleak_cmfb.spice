@@ -1,7 +1,7 @@
 .subckt pavleak_cmfb OUTP OUTN CMC VCM VBCM P1 P1B P2 P2B PD PDB PREO VDDA VSS
 
 * PRESET
-* PRE is asserted by PD and held for about 0.4 us after release, while the bias settles, so the sense
+* PRE is asserted by PD and held for 0.37 to 0.75 us after release, while the bias settles, so the sense
 * caps store VCM - VBCM only once VBCM has reached its working level. A slow charge of DLY sets the
 * time through a poly resistor: 0.37 us at fast to 0.75 us at slow_cold, where a weak PMOS ran from
 * 0.24 us at fast, too short for VBCM, to 0.82 us at slow. The clock generator starts the phases only
