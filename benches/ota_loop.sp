@@ -40,41 +40,30 @@ vzn gn xn dc 0 ac 0
 izp 0 xp dc 0 ac 0
 izn 0 xn dc 0 ac 0
 * The virtual grounds float on capacitors, so 100 Mohm across each Ci sets their DC level at the
-* OTA's own operating point. Its pole sits near 1.6 kHz, far below the crossover. CMC is held by a
-* source at the level that puts the output common mode at VCM, found below. For a differential
-* signal CMC is a virtual ground anyway.
+* OTA's own operating point. Its pole sits near 1.6 kHz, far below the crossover.
 rdcp outp xn 1e8
 rdcn outn xp 1e8
-vcmc cmc 0 0.7
+
+* COMMON-MODE SERVO
+* CMC is set by a bench servo that puts the output common mode at VCM in the operating point: CMC rising
+* lowers the output common mode, so CMC = 0.7 V + 100 (Vocm - VCM). 1 Gohm into 1 F leaves it a DC level
+* alone (its pole is near 0.2 nHz), so in the AC runs CMC stands still, and for a differential signal CMC
+* is a virtual ground anyway. A bisection of operating points on CMC stopped at ss -40 C: the output common
+* mode moves over the whole supply within a few millivolts of CMC, and several of those points failed to converge.
+bcm cmc_s 0 v = 0.7 + 100 * ((v(outp) + v(outn)) / 2 - 0.55)
+rcm cmc_s cmc 1e9
+ccm cmc 0 1
 
 .control
 set num_threads=1
 setplot const
-let cmc_lo = 0.2
-let cmc_hi = 1.3
-let root = 0.7
-let k = 0
 let cm_error_mv = 0
 let preset_v = 0
 let tv_re = 0
 let tv_im = 0
 
-* COMMON-MODE SOLVE
-* Bisection of op runs on CMC, which rising lowers the output common mode.
-let cmc_lo = 0.2
-let cmc_hi = 1.3
-let k = 0
-while k < 24
-  let root = (cmc_lo + cmc_hi) / 2
-  alter vcmc dc = root
-  op
-  if (v(outp) + v(outn)) / 2 > 0.55
-    let cmc_lo = root
-  else
-    let cmc_hi = root
-  end
-  let k = k + 1
-end
+* OPERATING POINT
+op
 let cm_error_mv = 1000 * ((v(outp) + v(outn)) / 2 - 0.55)
 let preset_v = v(xcmfb.pre)
 if abs(cm_error_mv) > 20

@@ -18,6 +18,9 @@ vnext vdd_next 0 {vddd}
 ipmuref pmuref 0 dc 1u
 xpmud pmuref pmuref pmu pmu sg13_lv_pmos w=4u l=8u ng=1 as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ long for a flat output current
 xpmuo pmuout pmuref pmu pmu sg13_lv_pmos w=4u l=8u ng=1 as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ same as its diode
+* The PMU filters its mirror's gate line. Without a filter the gate node, with only the two gates on it,
+* stopped ngspice at release (timestep too small at pmuref) in the trim and count benches.
+xpmuf pmuref pmu cparasitic c=1p $ gate filter on the PMU side
 vpin pmuout ibias 0
 xpinwire ibias 0 cparasitic c=1p $ pin, pad and route on the PMU side
 
