@@ -1,0 +1,13 @@
+# ota_loop's common-mode bisection stopped at ss -40 C
+
+- Seen: in the corner run of commit 8059a9c, ota_loop gave no phase margin at slow_cold in slow mode: 17 of
+  its 24 operating points fell back to ngspice's transient operating point, several of those stopped with a
+  timestep too small at ibias, and the bisection ended 20 mV or more off VCM. A 1 Tohm shunt on every node
+  mended the first point and then failed both speeds at others.
+- Cause: the bench bisected CMC with one cold operating point at each step. The output common mode runs
+  over the whole supply within a few millivolts of CMC, so most steps put the outputs on a rail, where the
+  solve found no start.
+- Fix: a DC servo in the bench sets CMC from the output common mode (CMC = 0.7 V + 100 (Vocm - VCM)) through
+  1 Gohm into 1 F, so one operating point holds the output common mode at VCM and the AC runs see CMC fixed.
+  At tt the margin is as before (80.93 deg in fast mode); at slow_cold it reads 84.6 and 85.3 deg, with no
+  fallback in either log (`signoff sim signoff/pavleak.toml ota_loop --corner slow_cold`, and `--corner tt`).
