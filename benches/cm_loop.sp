@@ -38,42 +38,32 @@ vss_cmp vss_cmp 0 0
 * CMFB's CMC node and the gates of the folding sources.
 vz cmo cmf dc 0 ac 0
 iz 0 cmf dc 0 ac 0
-* CMC floats on the sense caps, so 10 Mohm from a source sets its DC level at the one that puts the
-* output common mode at VCM, found below. Against the CMC capacitance its corner is near 30 kHz, two decades below the crossover.
+* CMC floats on the sense caps, so 10 Mohm from a DC level sets it at the one that puts the output common
+* mode at VCM. Against the CMC capacitance its corner is near 30 kHz, two decades below the crossover.
 * 10 Mohm across each Ci sets the virtual grounds at the OTA's own operating point.
-vcmc cmc_dc 0 0.7
 rcmc cmc_dc cmf 1e7
 rdcp outp xn 1e7
 rdcn outn xp 1e7
 
+* COMMON-MODE SERVO
+* The DC level comes from a bench servo that puts the output common mode at VCM in the operating point:
+* CMC rising lowers the output common mode, so the level is 0.7 V + 100 (Vocm - VCM). 1 Gohm into 1 F
+* leaves it a DC level alone (its pole is near 0.2 nHz), so in the AC runs cmc_dc stands still, as a
+* source would. A bisection of operating points on a source stopped at ss -40 C, as in ota_loop.
+bcm cmc_s 0 v = 0.7 + 100 * ((v(outp) + v(outn)) / 2 - 0.55)
+rcm cmc_s cmc_dc 1e9
+ccm cmc_dc 0 1
+
 .control
 set num_threads=1
 setplot const
-let cmc_lo = 0.2
-let cmc_hi = 1.3
-let root = 0.7
-let k = 0
 let cm_error_mv = 0
 let preset_v = 0
 let tv_re = 0
 let tv_im = 0
 
-* COMMON-MODE SOLVE
-* Bisection of op runs on CMC, which rising lowers the output common mode.
-let cmc_lo = 0.2
-let cmc_hi = 1.3
-let k = 0
-while k < 24
-  let root = (cmc_lo + cmc_hi) / 2
-  alter vcmc dc = root
-  op
-  if (v(outp) + v(outn)) / 2 > 0.55
-    let cmc_lo = root
-  else
-    let cmc_hi = root
-  end
-  let k = k + 1
-end
+* OPERATING POINT
+op
 let cm_error_mv = 1000 * ((v(outp) + v(outn)) / 2 - 0.55)
 let preset_v = v(xcmfb.pre)
 if abs(cm_error_mv) > 20
