@@ -189,15 +189,18 @@ test or run are this project's. Figures name their run in runs/ or in README's r
      - Operating points converged only by ngspice's transient fallback, since nodes floated in PD.
      - medium
      - Both plates of Cs sit at VCM in PD, the folding nodes at VDDA, the OTA's tail and sink gates at VSS,
-       and the start latch carries a nodeset at its PD levels. sc_ron, a static bench whose instances leave
-       cap plates with every switch open by construction, still needs the fallback, and signoff/pending
-       says so.
+       and the start latch carries a nodeset at its PD levels. ota_loop and cm_loop set CMC by a DC servo
+       in one operating point, where a bisection of operating points fell back at ss -40 C. sc_ron, a static
+       bench whose instances leave cap plates with every switch open by construction, still needs the
+       fallback, and signoff/pending says so.
      - Every bench's log; signoff notes a fallback.
    * - FC9
      - Split supplies, VDDA and VDDD apart within 1.08 to 1.32 V, were never tried.
      - medium
-     - Not made yet: the crossings are part of a later step.
-     - signoff/pending (crossings).
+     - Run outside CI (crossings/crossings.toml, make crossings): mean128 converts at both splits, but ipd at
+       ff 105 C reads 1109 nA with VDDD high and 3356 nA with VDDA high, since PD, PDB and HOLD cross the
+       domains without a level shift. The level shifts are not made yet.
+     - doc/crossings.md; signoff/pending (crossings).
    * - FC10
      - A decision taken under the CMFB preset would count as valid.
      - low

@@ -19,28 +19,31 @@ fits p and the residual offset from the counts of both polarities.
 
 ## Results
 
-All figures come from the schematic netlists (no layout is drawn), from `signoff run signoff/pavleak.toml -j 8`
-on the design of commit 8059a9c on 2026-12-24 (55 minutes on 8 cores), unless the row says otherwise. The full
-lists of corners and project rows are in build/signoff/pavleak/spec/table.md after a run.
+All figures come from the schematic netlists (no layout is drawn), from `signoff run signoff/pavleak.toml -j 6`
+on the design of commit e414847 on 2026-12-24 (84 minutes on 6 cores, beside the crossing runs), unless the row
+says otherwise. cm_pm comes from `signoff sim signoff/pavleak.toml cm_loop --corner CORNER` at each corner on
+commit 9d65761, whose bench sets CMC by a DC servo. The full lists of corners and project rows are in
+build/signoff/pavleak/spec/table.md after a run. Crossings beyond the four corners (split supplies among them)
+are in doc/crossings.md.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | ota_gain, least OTA gain over +-0.4 V | >= 60 dB | 60.7 dB | slow, fast mode | schematic | met |
 | ota_gain_max (project row), greatest gain | <= 74 dB | 72.3 dB | fast, fast mode | schematic | met |
-| ota_settle, 0.1 % settling of the largest step | <= 400 ns | 450.8 ns | slow_cold | schematic | unmet, pending |
-| ota_pm, differential loop phase margin | >= 60 deg | 80.9 deg in 6 of 8 runs; not measured at slow_cold in slow mode | tt | schematic | pending |
-| cm_pm, common-mode loop phase margin | >= 45 deg | 84.0 deg | fast, fast mode | schematic | met |
+| ota_settle, 0.1 % settling of the largest step | <= 400 ns | 392.1 ns | slow | schematic | met |
+| ota_pm, differential loop phase margin | >= 60 deg | 78.4 deg | fast, fast mode | schematic | met |
+| cm_pm, common-mode loop phase margin | >= 45 deg | 84.1 deg | fast, fast mode | schematic | met |
 | trim_range, offset nulled each way | >= 6 mV | 7.36 mV | slow_cold | schematic | met |
-| trim_step (project row), largest step between codes, 8 samples | <= 50 uV | 125.7 uV | tt, sample 8 | schematic | unmet, pending |
+| trim_step (project row), largest step between codes, 8 samples | <= 50 uV | 114.8 uV | tt, sample 8 | schematic | unmet, pending |
 | trim_wake (project row), trim current within 1 % after release | <= 0.9 us | 1.65 us | slow | schematic | unmet, pending |
-| offset_trimmed, residual at the best code, 8 samples | <= 30 uV | 31.6 uV; 2 of 32 runs not measured | fast, sample 8 | schematic | unmet, pending |
+| offset_trimmed, residual at the best code, 8 samples | <= 30 uV | 28.2 uV | slow, sample 8 | schematic | met |
 | conversion_tt, 128-bit mean at -0.5, 0, +0.5 FS | <= 2 %FS | 0 %FS | tt | schematic | met |
 | conversion, same at every corner | <= 2 %FS | 0 %FS | every corner | schematic | met |
-| wake_fast, release to first valid decision | <= 2 us | 2.52 us; met at fast on both edges and at tt and slow on a falling-edge release | slow_cold edge 0 | schematic | unmet, pending |
+| wake_fast, release to first valid decision | <= 2 us | 2.52 us; met at fast on both edges and at tt on a falling-edge release | slow and slow_cold, edge 0 | schematic | unmet, pending |
 | wake_slow (stretch) | <= 20 us | 4 of 8 runs with no valid decision within 48 us | | schematic | unmet |
 | idd_fast, VDDA current converting | <= 40 uA | 21.2 uA | tt | schematic | met |
-| ipd, power-down current of every pin | <= 500 nA | 490 nA, without the sequencer's cells | fast, 105 C | schematic | met |
-| kcount, count against the model | <= 3 | 1 at tt, 0 at slow and slow_cold; not measured at fast | tt | schematic and model | pending |
+| ipd, power-down current of every pin | <= 500 nA | 480.7 nA, without the sequencer's cells; 1109 and 3356 nA at split supplies (doc/crossings.md) | fast, 105 C | schematic | met at the CI corner; pending at split supplies |
+| kcount, count against the model | <= 3 | 4 at fast; 0 at tt and slow, 1 at slow_cold | fast | schematic and model | unmet, pending |
 | model_mean, model against transistors | <= 1.6 %FS | not built | | | pending |
 | model_sndr (stretch) | >= 60 dB | not built | | | pending |
 | logic_bench, failures | 0 | 0 | | Icarus | met |
@@ -67,6 +70,7 @@ Other targets:
 | `make leaktest` | runs the leakage test on the model at both polarities and prints both counts and p |
 | `make solve KP=48 KN=14` | prints p and the residual offset for a pair of counts |
 | `make kcount-negative` | runs one negative-polarity phase II on transistors at tt |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md) |
 | `make cosim` | compiles the sequencer for ngspice's d_cosim (the signoff and wake targets call it) |
 | `make gds` | not built yet: the drawn core is pending |
 
@@ -88,6 +92,7 @@ which CI prints, with the best figure and the reason of each. The locked limits 
 | tester/ | the Python solver and trim search of the tester |
 | sizing/ | the gm/ID tables and the sizing script |
 | signoff/ | configuration, locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, run outside CI |
 | doc/ | datasheet, design review, notes of design failures |
 | runs/ | records of runs made outside CI and of the attempts on unmet rows |
 | tests/ | pytest suite, logic benches, test cases |

@@ -56,26 +56,27 @@ and phase II at both polarities with a 1.2 mV test level, and hands the counts t
 ## Performance
 
 Figures from the schematic at the CI corners (tt; ss 1.08 V 105 C; ss 1.08 V -40 C; ff 1.32 V -40 C), from
-`signoff run signoff/pavleak.toml -j 8` on the design of commit 8059a9c on 2026-12-24; the typical column is
-the tt value of the same run. The README's table lists every row with its limit and status.
+`signoff run signoff/pavleak.toml -j 6` on the design of commit e414847 on 2026-12-24, and cm_pm from
+`signoff sim` of its bench at each corner on commit 9d65761; the typical column is the tt value of the same
+runs. Crossings beyond these corners are in the crossings note (doc/crossings.md). The README's table lists every row with its limit and status.
 
 | Quantity | Typical | Worst | Worst at |
 |---|---|---|---|
 | OTA DC gain over +-0.4 V, fast mode | 67.7 dB | 60.7 to 72.3 dB | slow and fast |
-| Differential loop phase margin | 80.9 deg | not measured at slow_cold in slow mode | |
-| Common-mode loop phase margin | | 84.0 deg | fast |
-| Integrator settling to 0.1 %, 0.375 V step | 367 ns | 451 ns (over the 400 ns row) | slow_cold |
+| Differential loop phase margin, fast mode | 81.1 deg | 78.4 deg | fast |
+| Common-mode loop phase margin, fast mode | 84.6 deg | 84.1 deg | fast |
+| Integrator settling to 0.1 %, 0.375 V step | 316 ns | 392 ns | ss 1.08 V 105 C |
 | Trim range, each direction | 9.9 mV | 7.36 mV | slow_cold |
-| Largest trim step, 8 samples | | 125.7 uV (over the 50 uV row) | tt |
-| Residual offset at the best code, 8 samples | | 31.6 uV (over 30 uV); 2 runs not measured | fast |
+| Largest trim step, 8 samples | | 114.8 uV (over the 50 uV row) | tt |
+| Residual offset at the best code, 8 samples | | 28.2 uV | ss 1.08 V 105 C |
 | 128-bit mean error at -0.5, 0, +0.5 FS | 0 %FS | 0 %FS | every corner |
 | VDDA current, fast mode, converting | 21.2 uA | | tt |
-| Power-down current, every pin, CLK running | | 490 nA | ff 1.32 V 105 C |
+| Power-down current, every pin, CLK running | | 480.7 nA with equal supplies; 3356 nA with VDDA 1.32 V and VDDD 1.08 V | ff 105 C |
 | Comparator offset sigma | 3.4 mV | | tt, 16 samples |
-| Wake to the first valid decision, fast mode | 1.52 us (falling edge), 2.02 us (rising edge) | 2.52 us | ss 1.08 V -40 C, falling edge |
+| Wake to the first valid decision, fast mode | 1.52 us (falling edge), 2.02 us (rising edge) | 2.52 us | ss 1.08 V, 105 C and -40 C, falling edge |
 
 The output common mode settles within 6 mV of VCM at every corner (the wake bench's cm_static_mv). The wake
-row is met at ff on both edges and at tt and ss 105 C on a falling-edge release; elsewhere the trim
+row is met at ff on both edges and at tt on a falling-edge release; elsewhere the trim
 reference's gate lines set it (runs/wake_fast.md). Noise is not simulated: ngspice's transient is noiseless,
 and the kT/C estimate of the plan (4kT/Cs, 129 uV per cycle differentially with Cs = 1 pF) is not yet in the
 model.
@@ -87,7 +88,7 @@ model.
 | pavleak_bias | 25 | IBIAS mirror, 5:1 speed ratio, VBCM replica, PD gating |
 | pavleak_ota | 17 | folded cascode, 13 uA in fast mode |
 | pavleak_cmfb | 43 | switched-capacitor CMFB with power-down preset |
-| pavleak_trim | 133 | 9-bit offset-binary current trim, thermometer-coded upper bits |
+| pavleak_trim | 135 | 9-bit offset-binary current trim, thermometer-coded upper bits |
 | pavleak_sc | 46 | capacitors, bottom-plate switches, Ci reset, input and DAC/test muxes |
 | pavleak_comp | 29 | StrongARM latch, SR latch, DOUT buffer |
 | pavleak_clkgen | 56 | start latch, non-overlapping phases, strobe, clock gate |

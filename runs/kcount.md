@@ -1,6 +1,6 @@
 # kcount runs
 
-The corner rows kcount (at most 3 counts) are met at every corner. This file records the runs of the count bench that CI does not make, and the attempt that preceded the gain fit.
+The corner row kcount (at most 3 counts) is met at tt, slow and slow_cold and missed at fast by one count in the corner run of commit e414847 (table below). This file records the runs of the count bench that CI does not make, and the attempt that preceded the gain fit.
 
 ## Corner runs
 
@@ -11,6 +11,16 @@ The corner rows kcount (at most 3 counts) are met at every corner. This file rec
 | 2026-12-24 | `signoff sim signoff/pavleak.toml kcount --corner slow_cold --out build/sim/kc_sc -j 1` | f6645dd | slow_cold | gain 0.975, K 67 against 68, k_error 1, 1449 s |
 | 2026-12-24 | `signoff sim signoff/pavleak.toml kcount --corner slow --out build/sim/kc_slow -j 1` | f6645dd | slow | gain 0.916, K 21 against 21, k_error 0, 940 s |
 | 2026-12-24 | `signoff sim signoff/pavleak.toml kcount --corner fast --out build/sim/kc_fast -j 1` | f6645dd | fast | gain 0.919, K 52 against 53, k_error 1, 1422 s |
+| 2026-12-24 | `signoff sim signoff/pavleak.toml kcount --corner fast --out build/sim/s1_kc -j 1` | working tree on 86b70dc with the PMU gate filter of e414847 | fast | first count at fast since the trim search moved onto the modulator: code 256, gain 0.886, charged 122.7 mV, K 118 against 114, k_error 4, 2144 s |
+| 2026-12-24 | `signoff run signoff/pavleak.toml -j 6 --out build/fullrun` | e414847 | tt | gain 0.881, charged 64.0 mV, K 60 against 60, k_error 0, 1501 s |
+| 2026-12-24 | same run | e414847 | slow | gain 0.907, charged 24.3 mV, K 22 against 22, k_error 0, 1041 s |
+| 2026-12-24 | same run | e414847 | slow_cold | gain 0.985, charged 103.2 mV, K 87 against 86, k_error 1, 1716 s |
+| 2026-12-24 | same run | e414847 | fast | gain 0.886, charged 123.7 mV, K 119 against 115, k_error 4, 2227 s |
+
+At fast the model's steps come out 3.4 % larger than those on transistors over a discharge of 119 cycles. The
+gain is fitted on tracking steps of 1 mV and less near the comparator threshold, while the discharge runs from
+124 mV; whether the transfer gain moves with the state, or a fixed charge a cycle is taken as gain, was not
+analysed.
 
 The first tt run missed by 4 counts because the model stepped the full 1.2 mV while the integrator applies 0.910 of it. The model now takes the gain from the same run.
 
