@@ -49,7 +49,8 @@ rdcn outn xp 1e8
 * lowers the output common mode, so CMC = 0.7 V + 100 (Vocm - VCM). 1 Gohm into 1 F leaves it a DC level
 * alone (its pole is near 0.2 nHz), so in the AC runs CMC stands still, and for a differential signal CMC
 * is a virtual ground anyway. A bisection of operating points on CMC stopped at ss -40 C: the output common
-* mode moves over the whole supply within a few millivolts of CMC, and several of those points failed to converge.
+* mode runs from rail to rail over about 0.3 V of CMC, so most points put the outputs on a rail, and several
+* of them failed to converge.
 bcm cmc_s 0 v = 0.7 + 100 * ((v(outp) + v(outn)) / 2 - 0.55)
 rcm cmc_s cmc 1e9
 ccm cmc 0 1

@@ -126,7 +126,7 @@ xpdff FF PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=
 * transmission gate: while the OTA slews, a folding node falls to about 0.25 V, where a PMOS alone turns
 * off, and the array then pulled SP or SN to 0.07 V and took its charge back from the folding node at the
 * end of the slew, which cost 62 ns of settling at ss -40 C. The NMOS half keeps the node followed there.
-xop SP PD TRIMP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ on while converting, about 10 mV at 0.9 uA; PMOS, since the folding node sits near VDDA; 1 um, as it leaks in PD
+xop SP PD TRIMP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ on while converting; PMOS, since the folding node sits near VDDA; 1 um, as it leaks in PD
 xon SN PD TRIMN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ matched to xop
 xopn SP PDB TRIMP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ NMOS half for a folding node low in a slew; least width, as it leaks in PD
 xonn SN PDB TRIMN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ matched to xopn
