@@ -4,7 +4,7 @@
   its 24 operating points fell back to ngspice's transient operating point, several of those stopped with a
   timestep too small at ibias, and the bisection ended 20 mV or more off VCM. A 1 Tohm shunt on every node
   mended the first point and then failed both speeds at others.
-- Cause: the bench bisected CMC with one cold operating point at each step. At slow_cold in slow mode the
+- Cause: the bench bisected CMC with one cold operating point at each step. At slow_cold in fast mode the
   outputs sat at 0.64 V with CMC at 0.6125 V and on the rails at 0.475 and 0.75 V, so most steps put the
   outputs on a rail, and there the solve found no start.
 - Fix: a DC servo in the bench sets CMC from the output common mode (CMC = 0.7 V + 100 (Vocm - VCM)) through
