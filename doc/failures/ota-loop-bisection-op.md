@@ -11,7 +11,7 @@
   1 Gohm into 1 F, so one operating point holds the output common mode at VCM and the AC runs see CMC fixed.
   At tt the margin is as before (80.93 deg in fast mode); at slow_cold it reads 84.6 and 85.3 deg, with no
   fallback in either log (`signoff sim signoff/pavleak.toml ota_loop --corner slow_cold`, and `--corner tt`).
-- The same bisection in cm_loop then failed at slow_cold in fast mode in the corner run of commit 915406c
+- The same bisection in cm_loop then failed at slow_cold in fast mode in the corner run of commit e414847
   (24 fallbacks, no value), after the trim's output switches became transmission gates. cm_loop takes the
   same servo, through 1 Gohm into 1 F ahead of its 10 Mohm to CMC: 86.0 and 86.5 deg at slow_cold, 85.6 and
   84.6 deg at tt, with no fallback (`signoff sim signoff/pavleak.toml cm_loop --corner slow_cold`, `--corner tt`).
