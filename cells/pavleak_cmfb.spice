@@ -8,8 +8,11 @@
 * after PREO has fallen. Timer currents copied from the folding sources on VBCM and from the VCN diode
 * were tried: the kick takes VBCM below its working level at release and VCN above its own, and the
 * preset then ended within 0.1 us, before VBCM had settled.
+* PD comes from the VDDD domain, so the PMOS on VDDA takes its gate from an inverter of PDB on VDDA.
+xlsp PDA PDB VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ long and weak, as PDB from a lower VDDD leaves it partly on against xlsn while converting
+xlsn PDA PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ holds PDA low while converting
 xdch DLY PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ empties DLY in PD
-xden DS PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ stops the charge path in PD
+xden DS PDA VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ stops the charge path in PD
 xdr DS DLY VSS rhigh w=0.5u l=372u $ 1.1 Mohm; with 500 fF, 0.69 RC = 0.38 us to mid supply at 27 C; no current once DLY is full
 xdcp DLY VSS cap_cmim w=18.3u l=18.3u $ 500 fF timing cap
 
@@ -27,18 +30,13 @@ xpreo PREO POD2 VDDA VSS sg13g2_inv_1
 xpreob PREOB PREO VDDA VSS sg13g2_inv_1
 
 * SENSE CAPS
-xcsp OUTP CMC cap_cmim w=10u l=10u $ 150 fF, bottom plate on the output
-xcsn OUTN CMC cap_cmim w=10u l=10u $ 150 fF, bottom plate on the output
-xpsp OUTP VSS cparasitic c=15f $ bottom-plate estimate, 10 % of the MIM
-xpsn OUTN VSS cparasitic c=15f $ bottom-plate estimate, 10 % of the MIM
+xcsp OUTP CMC cap_cmim w=10u l=10u $ 150 fF, top plate on the output; the bottom plate on CMC adds under 5 fF to VSS
+xcsn OUTN CMC cap_cmim w=10u l=10u $ 150 fF, matched to xcsp
 
 * REFRESH CAPS
 * Charged to VCM - VBCM in P2 and laid across the outputs and CMC in P1, so phi2 sees the sense caps alone.
 xcrp RP RI cap_cmim w=7.07u l=7.07u $ 75 fF, a third of the error moves per refresh
 xcrn RN RI cap_cmim w=7.07u l=7.07u $ 75 fF
-xprp RP VSS cparasitic c=8f $ bottom-plate estimate
-xprn RN VSS cparasitic c=8f $ bottom-plate estimate
-xpri RI VSS cparasitic c=3f $ top plates and their switches
 
 * REFRESH SWITCHES
 xn1 RP P1 OUTP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ small, 75 fF only
@@ -73,7 +71,4 @@ xp8 OUTN PREOB VCM VDDA sg13_lv_pmos w=8u l=0.2u as=2.7200p ad=2.7200p ps=16.680
 xn9 CMC PRE VBCM VSS sg13_lv_nmos w=8u l=0.6u as=2.7200p ad=2.7200p ps=16.680u pd=16.680u $ CMC to VBCM, which sits near mid supply at ss -40 C; L 0.6u for the lower threshold
 xp9 CMC PREB VBCM VDDA sg13_lv_pmos w=8u l=0.2u as=2.7200p ad=2.7200p ps=16.680u pd=16.680u $ PMOS half
 
-* WIRE LOADS
-xcwc CMC VSS cparasitic c=5f $ CMC route to the OTA folding sources
-xcwh PREO VSS cparasitic c=10f $ preset run to the clock generator
 .ends pavleak_cmfb

@@ -37,7 +37,4 @@ xuf2 TRIMN PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p 
 xng NB PDB NBO VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ long and weak, so the tail and sink gates trail the pin by some tens of ns
 xnd NBO PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ tail and sink gates to VSS in PD
 
-* WIRE LOADS
-xcwp OUTP VSS cparasitic c=5f $ output route to CMFB, comparator and Ci
-xcwn OUTN VSS cparasitic c=5f $ output route to CMFB, comparator and Ci
 .ends pavleak_ota

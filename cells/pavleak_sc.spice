@@ -7,20 +7,12 @@ xcsp1 RPP LPP cap_cmim w=12.86u l=12.86u $ 250 fF unit, 4 units for Cs = 1 pF
 xcsp2 RPP LPP cap_cmim w=12.86u l=12.86u $ 250 fF unit
 xcsp3 RPP LPP cap_cmim w=12.86u l=12.86u $ 250 fF unit
 xcsp4 RPP LPP cap_cmim w=12.86u l=12.86u $ 250 fF unit
-xcbsp1 LPP VSS cparasitic c=25f $ bottom plate to substrate, 10 % of the unit
-xcbsp2 LPP VSS cparasitic c=25f $ bottom plate
-xcbsp3 LPP VSS cparasitic c=25f $ bottom plate
-xcbsp4 LPP VSS cparasitic c=25f $ bottom plate
 
 * SAMPLING CAPACITORS N SIDE
 xcsn1 RPN LPN cap_cmim w=12.86u l=12.86u $ 250 fF unit, 4 units for Cs = 1 pF
 xcsn2 RPN LPN cap_cmim w=12.86u l=12.86u $ 250 fF unit
 xcsn3 RPN LPN cap_cmim w=12.86u l=12.86u $ 250 fF unit
 xcsn4 RPN LPN cap_cmim w=12.86u l=12.86u $ 250 fF unit
-xcbsn1 LPN VSS cparasitic c=25f $ bottom plate to substrate, 10 % of the unit
-xcbsn2 LPN VSS cparasitic c=25f $ bottom plate
-xcbsn3 LPN VSS cparasitic c=25f $ bottom plate
-xcbsn4 LPN VSS cparasitic c=25f $ bottom plate
 
 * INTEGRATING CAPACITORS
 * The P-side Ci runs from the OTA's inverting input to OUTP, with its bottom plate on the output.
@@ -28,28 +20,11 @@ xcip1 XN OUTP cap_cmim w=12.86u l=12.86u $ 250 fF unit, 4 units for Ci = 1 pF
 xcip2 XN OUTP cap_cmim w=12.86u l=12.86u $ 250 fF unit
 xcip3 XN OUTP cap_cmim w=12.86u l=12.86u $ 250 fF unit
 xcip4 XN OUTP cap_cmim w=12.86u l=12.86u $ 250 fF unit
-xcbip1 OUTP VSS cparasitic c=25f $ bottom plate on the OTA output
-xcbip2 OUTP VSS cparasitic c=25f $ bottom plate
-xcbip3 OUTP VSS cparasitic c=25f $ bottom plate
-xcbip4 OUTP VSS cparasitic c=25f $ bottom plate
 xcin1 XP OUTN cap_cmim w=12.86u l=12.86u $ 250 fF unit, 4 units for Ci = 1 pF
 xcin2 XP OUTN cap_cmim w=12.86u l=12.86u $ 250 fF unit
 xcin3 XP OUTN cap_cmim w=12.86u l=12.86u $ 250 fF unit
 xcin4 XP OUTN cap_cmim w=12.86u l=12.86u $ 250 fF unit
-xcbin1 OUTN VSS cparasitic c=25f $ bottom plate on the OTA output
-xcbin2 OUTN VSS cparasitic c=25f $ bottom plate
-xcbin3 OUTN VSS cparasitic c=25f $ bottom plate
-xcbin4 OUTN VSS cparasitic c=25f $ bottom plate
 
-* WIRE LOADS
-xwlpp LPP VSS cparasitic c=10f $ left plate bus to eight switches
-xwlpn LPN VSS cparasitic c=10f $ left plate bus
-xwrpp RPP VSS cparasitic c=3f $ short top plate strap
-xwrpn RPN VSS cparasitic c=3f $ short top plate strap
-xwxn XN VSS cparasitic c=5f $ virtual ground strap
-xwxp XP VSS cparasitic c=5f $ virtual ground strap
-xwop OUTP VSS cparasitic c=20f $ output run to comparator and CMFB
-xwon OUTN VSS cparasitic c=20f $ output run to comparator and CMFB
 
 * RIGHT PLATES TO VCM IN PHI1
 * The right plates only ever sit at VCM, so NMOS alone conducts. A PMOS here would add its n-well junction,

@@ -39,7 +39,6 @@ xipd ITRIM PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680
 * which 1 uA alone takes over a microsecond to deliver. An overshoot drains fast through the diodes.
 * Entering PD, the falling PDB pulls ITRIM below VSS for a moment, until xipd takes it back.
 xck ITRIM PDB cap_cmim w=42u l=42u $ 2.7 pF, a third more than for 528 reference units, with the gate lines' charge
-xcbk PDB VSS cparasitic c=270f $ bottom plate to substrate, 10 % of the kick
 
 * SEGMENTS OF 64 UNITS
 xs1 M1 RG VSS VSS sg13_lv_nmos w=32u l=10u ng=64 as=5.5250p ad=5.5250p ps=54.600u pd=54.600u $ 64 units, about 170 nA fast
@@ -120,18 +119,21 @@ xpdf1 F1 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=
 xpdf0 F0 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
 xpdff FF PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
 
+* PD ON VDDA
+* PD comes from the VDDD domain. With VDDA above VDDD it would leave the output PMOS partly on, and the
+* array's cascodes then leak from the held folding nodes, so PD is inverted again from PDB on VDDA.
+xlsp PDA PDB VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ long and weak, as PDB from a lower VDDD leaves it partly on against xlsn while converting
+xlsn PDA PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ holds PDA low while converting
+
 * OUTPUT SWITCHES
 * The OTA holds its folding nodes at VDDA in PD. These cut the array off them there, since 528 um of
 * cascode at zero gate voltage would otherwise leak about 5 uA from VDDA at ff 105 C. Each is a
 * transmission gate: while the OTA slews, a folding node falls to about 0.25 V, where a PMOS alone turns
 * off, and the array then pulled SP or SN to 0.07 V and took its charge back from the folding node at the
 * end of the slew, which cost 62 ns of settling at ss -40 C. The NMOS half keeps the node followed there.
-xop SP PD TRIMP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ on while converting; PMOS, since the folding node sits near VDDA; 1 um, as it leaks in PD
-xon SN PD TRIMN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ matched to xop
+xop SP PDA TRIMP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ on while converting; PMOS, since the folding node sits near VDDA; 1 um, as it leaks in PD
+xon SN PDA TRIMN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ matched to xop
 xopn SP PDB TRIMP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ NMOS half for a folding node low in a slew; least width, as it leaks in PD
 xonn SN PDB TRIMN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ matched to xopn
 
-* WIRE LOADS
-xcwp TRIMP VSS cparasitic c=5f $ route to the OTA folding node
-xcwn TRIMN VSS cparasitic c=5f $ route to the OTA folding node
 .ends pavleak_trim
