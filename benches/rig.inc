@@ -21,8 +21,11 @@ xpmuo pmuout pmuref pmu pmu sg13_lv_pmos w=4u l=8u ng=1 as=1.3600p ad=1.3600p ps
 * The PMU filters its mirror's gate line. Without a filter the gate node, with only the two gates on it,
 * stopped ngspice at release (timestep too small at pmuref) in the trim and count benches.
 xpmuf pmuref pmu cparasitic c=1p $ gate filter on the PMU side
-vpin pmuout ibias 0
-xpinwire ibias 0 cparasitic c=1p $ pin, pad and route on the PMU side
+vpin pmuout pin_pmu 0
+* The pad and its ESD resistor sit between the PMU's mirror and the pin. With the pin node a bare capacitor,
+* ngspice stopped at pmuref (timestep too small) in 2 of 32 trim runs when the tail switched on.
+rpin pin_pmu ibias 200 $ pad and ESD series resistance
+xpinwire ibias 0 cparasitic c=1.5p $ pin, pad and route on the PMU side
 
 * REFERENCES AND INPUT
 vvcm vcm_s 0 0.55
