@@ -5,7 +5,7 @@ CORNER ?= tt
 KP ?=
 KN ?=
 
-.PHONY: all cosim sizing gds wake leaktest solve kcount-negative crossings pytest signoff test
+.PHONY: all cosim sizing gds rules wake leaktest solve kcount-negative crossings pytest signoff test
 
 all: cosim
 
@@ -16,13 +16,14 @@ cosim:
 sizing:
 	$(PYTHON) -m sizing
 
-# The drawn core is not built yet; see signoff/pending.
+LEAVES := pavleak_ota pavleak_cmfb pavleak_sc pavleak_trim
+
+# The core's drawn leaves, into build/gds (never committed)
 gds:
-	@echo "gds: the drawn integrator core is not built yet (signoff/pending, layout)" >&2
-	@exit 1
+	$(PYTHON) layout/draw.py $(LEAVES)
 
 # RUNS
-wake: cosim
+wake: cosim gds
 ifeq ($(SPEED),fast)
 	signoff sim $(CONFIG) wake --corner $(CORNER) -j 2 --out build/wake
 else ifeq ($(SPEED),slow)
@@ -39,7 +40,7 @@ solve:
 	@test -n "$(KP)" -a -n "$(KN)" || { echo "solve: give KP=.. KN=.." >&2; exit 2; }
 	PYTHONPATH=tester $(PYTHON) -m pavleak_tester.solve $(KP) $(KN)
 
-kcount-negative: cosim
+kcount-negative: cosim gds
 	signoff sim $(CONFIG) kcount_negative --corner tt -j 1 --out build/kcount_negative
 
 # Crossings of the ranges, outside CI (crossings/crossings.toml; figures in doc/crossings.md). Each block's
@@ -47,7 +48,7 @@ kcount-negative: cosim
 # and the target fails if any did.
 CROSS_CORNERS := ff_hot_low ss_passive_bcs ff_passive_wcs split_low_analog split_low_digital
 CROSS_BENCHES := ota_dc cm_loop trim_range sc_ron comp_delay clk_gap drive_decode ota_step
-crossings: cosim
+crossings: cosim gds
 	status=0; \
 	for c in $(CROSS_CORNERS); do \
 	  signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner $$c -j 8 --out build/crossings/$$c || status=1; \
@@ -64,10 +65,17 @@ crossings: cosim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+# LU.b and the wide-metal spacing rules, measured by our own script on each drawn leaf
+rules: gds
+	$(PYTHON_EXE) layout/rules.py $(LEAVES:%=build/gds/%.gds)
+
+signoff: cosim gds
 	signoff run $(CONFIG)
 
-# The pending list is printed whatever the verdict, and the verdict decides the exit code.
-test: pytest cosim
-	status=0; signoff run $(CONFIG) || status=$$?; \
+# Both configurations run whatever the other's verdict; the pending list is printed, and the worst verdict
+# decides the exit code.
+test: pytest cosim gds rules
+	status=0; \
+	signoff run $(CONFIG) || status=$$?; \
+	signoff run signoff/core.toml || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

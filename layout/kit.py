@@ -86,12 +86,17 @@ def _name(device, params):
     return re.sub(r"[^A-Za-z0-9_]", "p", f"{device}_{body}")
 
 
+_DRAWN = {}  # one gdstk cell per device size, so a library never holds two cells of one name
+
+
 def device(dev, **params):
     """One kit device as a gdstk cell (flat, labels dropped), drawn once and then read from the cache.
 
     Parameters are the PCell's, as strings: device('nmos', w='2u', l='0.13u', ng='2')."""
     params = {k: str(v) for k, v in params.items()}
     name = _name(dev, params)
+    if name in _DRAWN:
+        return _DRAWN[name]
     path = os.path.join(CACHE, name + ".gds")
     if not os.path.exists(path):
         os.makedirs(CACHE, exist_ok=True)
@@ -110,6 +115,7 @@ def device(dev, **params):
     cell = gdstk.Cell(name)
     for p in src[0].polygons:
         cell.add(p.copy())
+    _DRAWN[name] = cell
     return cell
 
 
