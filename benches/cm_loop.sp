@@ -48,10 +48,10 @@ rdcn outn xp 1e7
 * COMMON-MODE SERVO
 * The DC level comes from a bench servo that puts the output common mode at VCM in the operating point:
 * CMC rising lowers the output common mode, so the level is 0.7 V + 100 (Vocm - VCM) near VCM, bounded to
-* 0.4 to 1.0 V by a tanh so that no Newton step drives it beyond the rails. 1 Gohm into 1 F
+* 0.2 to 1.2 V by a tanh so that no Newton step drives it beyond the rails. 1 Gohm into 1 F
 * leaves it a DC level alone (its pole is near 0.2 nHz), so in the AC runs cmc_dc stands still, as a
 * source would. A bisection of operating points on a source stopped at ss -40 C, as in ota_loop.
-bcm cmc_s 0 v = 0.7 + 0.3 * tanh(100 / 0.3 * ((v(outp) + v(outn)) / 2 - 0.55))
+bcm cmc_s 0 v = 0.7 + 0.5 * tanh(100 / 0.5 * ((v(outp) + v(outn)) / 2 - 0.55))
 rcm cmc_s cmc_dc 1e9
 ccm cmc_dc 0 1
 

@@ -46,13 +46,13 @@ rdcn outn xp 1e8
 
 * COMMON-MODE SERVO
 * CMC is set by a bench servo that puts the output common mode at VCM in the operating point: CMC rising
-* lowers the output common mode, so CMC = 0.7 V + 100 (Vocm - VCM) near VCM, bounded to 0.4 to 1.0 V by
+* lowers the output common mode, so CMC = 0.7 V + 100 (Vocm - VCM) near VCM, bounded to 0.2 to 1.2 V by
 * a tanh so that no Newton step of the operating point drives CMC beyond the rails. 1 Gohm into 1 F
 * leaves it a DC level alone (its pole is near 0.2 nHz), so in the AC runs CMC stands still, and for a differential signal CMC
 * is a virtual ground anyway. A bisection of operating points on CMC stopped at ss -40 C: the output common
 * mode runs from rail to rail over about 0.3 V of CMC, so most points put the outputs on a rail, and several
 * of them failed to converge.
-bcm cmc_s 0 v = 0.7 + 0.3 * tanh(100 / 0.3 * ((v(outp) + v(outn)) / 2 - 0.55))
+bcm cmc_s 0 v = 0.7 + 0.5 * tanh(100 / 0.5 * ((v(outp) + v(outn)) / 2 - 0.55))
 rcm cmc_s cmc 1e9
 ccm cmc 0 1
 

@@ -33,7 +33,7 @@ CUT = {
     "Via2": (0.19, 0.22, 0.05, 0.05),
     "Via3": (0.19, 0.22, 0.05, 0.05),
     "Via4": (0.19, 0.22, 0.05, 0.05),
-    "TopVia1": (0.42, 0.42, 0.1, 0.42),
+    "TopVia1": (0.42, 0.42, 0.1, 0.42),  # TopMetal1 is 1.64 um wide at least, so one cut sits in its middle
 }
 WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64}
 SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21, "TopMetal1": 1.64}
@@ -51,8 +51,9 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 
 def cut_array(cell, layer, x0, y0, x1, y1):
-    """As many cuts of a layer as fit in a box with the enclosure of the metal below; the array is centred."""
-    size, space, enc, _ = CUT[layer]
+    """As many cuts of a layer as fit in a box with the enclosures of both metals; the array is centred."""
+    size, space, below, above = CUT[layer]
+    enc = max(below, above)
     x0, x1 = sorted((x0, x1))
     y0, y1 = sorted((y0, y1))
     nx = max(1, int((x1 - x0 - 2 * enc + space) // (size + space) + 1e-9))
