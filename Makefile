@@ -5,7 +5,7 @@ CORNER ?= tt
 KP ?=
 KN ?=
 
-.PHONY: all cosim sizing gds rules wake leaktest solve kcount-negative crossings pytest signoff test
+.PHONY: all cosim sizing gds extract rules wake leaktest solve kcount-negative crossings pytest signoff test
 
 all: cosim
 
@@ -22,8 +22,15 @@ LEAVES := pavleak_ota pavleak_cmfb pavleak_sc pavleak_trim
 gds:
 	$(PYTHON) layout/draw.py $(LEAVES)
 
+# The trim's extracted netlist with its parallel fingers merged and its dummies dropped, which the
+# configurations simulate in place of Magic's 3,700 devices
+extract: gds
+	signoff extract layout/extract.toml pavleak_trim
+	mkdir -p build/reduced
+	$(PYTHON) layout/reduce.py build/extracted/pavleak_trim.spice build/reduced/pavleak_trim.spice
+
 # RUNS
-wake: cosim gds
+wake: cosim extract
 ifeq ($(SPEED),fast)
 	signoff sim $(CONFIG) wake --corner $(CORNER) -j 2 --out build/wake
 else ifeq ($(SPEED),slow)
@@ -40,7 +47,7 @@ solve:
 	@test -n "$(KP)" -a -n "$(KN)" || { echo "solve: give KP=.. KN=.." >&2; exit 2; }
 	PYTHONPATH=tester $(PYTHON) -m pavleak_tester.solve $(KP) $(KN)
 
-kcount-negative: cosim gds
+kcount-negative: cosim extract
 	signoff sim $(CONFIG) kcount_negative --corner tt -j 1 --out build/kcount_negative
 
 # Crossings of the ranges, outside CI (crossings/crossings.toml; figures in doc/crossings.md). Each block's
@@ -48,7 +55,7 @@ kcount-negative: cosim gds
 # and the target fails if any did.
 CROSS_CORNERS := ff_hot_low ss_passive_bcs ff_passive_wcs split_low_analog split_low_digital
 CROSS_BENCHES := ota_dc cm_loop trim_range sc_ron comp_delay clk_gap drive_decode ota_step
-crossings: cosim gds
+crossings: cosim extract
 	status=0; \
 	for c in $(CROSS_CORNERS); do \
 	  signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner $$c -j 8 --out build/crossings/$$c || status=1; \
@@ -69,12 +76,12 @@ pytest:
 rules: gds
 	$(PYTHON_EXE) layout/rules.py $(LEAVES:%=build/gds/%.gds)
 
-signoff: cosim gds
+signoff: cosim extract
 	signoff run $(CONFIG)
 
 # Both configurations run whatever the other's verdict; the pending list is printed, and the worst verdict
 # decides the exit code.
-test: pytest cosim gds rules
+test: pytest cosim extract rules
 	status=0; \
 	signoff run $(CONFIG) || status=$$?; \
 	signoff run signoff/core.toml || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
