@@ -22,7 +22,7 @@ vhi hi_src 0 {vdd}
 rhi hi_src hi 1k
 
 * BLOCKS
-xbias ibias speed pd pdb vcm vcn vcp vbcm itrim vdda 0 pavleak_bias
+xbias ibias speed pd pdb vcm vcn vcp vbcm itrim vdda vddd 0 pavleak_bias
 xota vcm vcm outp outn cmc trimp trimn ibias vcn vcp pd pdb vdda 0 pavleak_ota
 xcmfb outp outn cmc vcm vbcm lo hi lo hi pd pdb hold vdda 0 pavleak_cmfb
 xload hold_b hold vddd 0 sg13g2_inv_1

@@ -20,7 +20,7 @@ rhi hi_src hi 1k
 xtrim hi 0 0 0 0 0 0 0 0 trimp trimn itrim pd pdb vdda vddd 0 pavleak_trim
 
 * BLOCKS
-xbias ibias speed pd pdb vcm vcn vcp vbcm itrim vdda 0 pavleak_bias
+xbias ibias speed pd pdb vcm vcn vcp vbcm itrim vdda vddd 0 pavleak_bias
 xota inp inn outp outn cmc trimp trimn ibias vcn vcp pd pdb vdda 0 pavleak_ota
 * The SC CMFB has no DC operating point of its own, so CMC is held by a source. The bisection below
 * sets it where the output common mode is at VCM, which is the CMFB's steady state.

@@ -17,7 +17,7 @@ vhi hi_src 0 {vddd}
 rhi hi_src hi 1k
 
 * BLOCKS
-xbias ibias speed lo hi vcm vcn vcp vbcm itrim vdda 0 pavleak_bias
+xbias ibias speed lo hi vcm vcn vcp vbcm itrim vdda vddd 0 pavleak_bias
 xtrim hi lo lo lo lo lo lo lo lo trimp trimn itrim lo hi vdda vddd 0 pavleak_trim
 xota gp gn outp outn cmc trimp trimn ibias vcn vcp lo hi vdda 0 pavleak_ota
 xcmfb outp outn cmc vcm vbcm lo hi hi lo lo hi hold vdda 0 pavleak_cmfb

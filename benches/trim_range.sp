@@ -18,7 +18,7 @@ rhi hi_src hi 1k
 
 * OTA AT CODE 256
 * This copy gives the operating point of the folding nodes and the pair's transconductance.
-xbias ibias speed lo hi vcm vcn vcp vbcm itrim vdda 0 pavleak_bias
+xbias ibias speed lo hi vcm vcn vcp vbcm itrim vdda vddd 0 pavleak_bias
 xtrim hi lo lo lo lo lo lo lo lo trimp trimn itrim lo hi vdda vddd 0 pavleak_trim
 xota inp inn outp outn cmc trimp trimn ibias vcn vcp lo hi vdda 0 pavleak_ota
 vcmc cmc 0 0.7
@@ -34,7 +34,7 @@ itn 0 trimn dc 0 ac 0
 * A second bias and trim drive sources held at the folding-node levels of the copy above. The trim
 * current enters the same nodes as the pair's drain currents, so its input-referred value is the
 * differential current over the pair's transconductance at that operating point.
-xbias2 ibias2 speed lo hi vcm vcn2 vcp2 vbcm2 itrim2 vdda 0 pavleak_bias
+xbias2 ibias2 speed lo hi vcm vcn2 vcp2 vbcm2 itrim2 vdda vddd 0 pavleak_bias
 vt8 t8_src 0 0
 vt7 t7_src 0 0
 vt6 t6_src 0 0

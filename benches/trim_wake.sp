@@ -35,7 +35,7 @@ rt0 t0_src t0 1k
 
 * BLOCKS
 * The folding nodes are held at their working level, a source-drain voltage below VDDA.
-xbias ibias speed pd pdb vcm vcn vcp vbcm itrim vdda 0 pavleak_bias
+xbias ibias speed pd pdb vcm vcn vcp vbcm itrim vdda vddd 0 pavleak_bias
 xtrim t8 t7 t6 t5 t4 t3 t2 t1 t0 trimp trimn itrim pd pdb vdda vddd 0 pavleak_trim
 vfp fold_p 0 {vdd-0.15}
 vfn fold_n 0 {vdd-0.15}

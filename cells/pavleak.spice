@@ -8,7 +8,7 @@ xdrive PH1 PH1D PH2 PH2D BIT SEL_IN1 SEL_IN0 SEL_REF1 SEL_REF0 PD
 + RST RSTB P1 P1B P2 P2B PDX PDXB VDDD VSS pavleak_drive
 
 * BIAS
-xbias IBIAS SPEED PDX PDXB VCM VCN VCP VBCM ITRIM VDDA VSS pavleak_bias
+xbias IBIAS SPEED PDX PDXB VCM VCN VCP VBCM ITRIM VDDA VDDD VSS pavleak_bias
 
 * INTEGRATOR
 xcore INP INN VREFP VREFN VCM OUTP OUTN
@@ -18,4 +18,8 @@ xcore INP INN VREFP VREFN VCM OUTP OUTN
 
 * COMPARATOR
 xcomp OUTP OUTN STROBE PDX BIT BITB DOUT VDDA VDDD VSS pavleak_comp
+
+* WIRE LOADS BETWEEN BLOCKS
+xcwb IBIAS VSS cparasitic c=10f $ the mirror gate runs to the OTA
+xcwc VBCM VSS cparasitic c=10f $ VBCM runs to the CMFB
 .ends pavleak

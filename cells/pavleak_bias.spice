@@ -1,4 +1,4 @@
-.subckt pavleak_bias IBIAS SPEED PD PDB VCM VCN VCP VBCM ITRIM VDDA VSS
+.subckt pavleak_bias IBIAS SPEED PD PDB VCM VCN VCP VBCM ITRIM VDDA VDDD VSS
 
 * REFERENCE
 * IBIAS is the mirror gate itself and runs on to the OTA. In slow mode xrb joins xra, so every mirror output falls to one fifth.
@@ -7,7 +7,9 @@
 xra IBIAS IBIAS RS VSS sg13_lv_nmos w=3.92u l=2u ng=2 as=0.9996p ad=0.9996p ps=6.900u pd=6.900u $ gm/ID 22 at 1uA, L 2u: reference, two 0.5 uA units; every NB mirror uses this finger
 xrb RBX IBIAS RS VSS sg13_lv_nmos w=15.68u l=2u ng=8 as=2.9988p ad=2.9988p ps=20.700u pd=20.700u $ gm/ID 22 at 4uA, L 2u: eight more units for the 5:1 slow ratio
 xss RBX SPEEDB IBIAS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6800p ad=0.6800p ps=4.680u pd=4.680u $ at most 1 uA, a few mV across
-xinv SPEEDB SPEED VDDA VSS sg13g2_inv_1
+* SPEED comes from the VDDD domain, so its inverter sits there too. On VDDA it drew 1 uA in PD with VDDA
+* above VDDD, its PMOS held partly on by a lower high level.
+xinv SPEEDB SPEED VDDD VSS sg13g2_inv_1
 xsr RS PDB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.0400p ad=2.0400p ps=12.680u pd=12.680u $ series PD device of every NMOS branch here, 4.5 uA at about the OTA's drop
 
 * CMC REPLICA
@@ -48,7 +50,4 @@ xcp VCP VCP PT VDDA sg13_lv_pmos w=0.68u l=2u ng=1 as=0.2312p ad=0.2312p ps=2.04
 xcfp VCP VDDA cap_cmim w=11.5u l=11.5u $ 200 fF, filters the switching ripple that the cascodes couple onto VCP
 xup VCP PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ VCP to VDDA in PD
 
-* WIRE LOADS
-xcwb IBIAS VSS cparasitic c=10f $ the mirror gate runs to the OTA
-xcwc VBCM VSS cparasitic c=10f $ VBCM runs to the CMFB
 .ends pavleak_bias

@@ -15,10 +15,14 @@ xr3 X1 STROBE VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 xr4 X2 STROBE VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ internal precharge
 
 * LATCH OUTPUT INVERTERS
+* O1 and O2 rest at VDDA, and with VDDD above VDDA they leave these PMOS partly on. A series PMOS that PD
+* turns off stops that current in power-down (0.7 uA at ff 105 C with VDDD 1.32 V and VDDA 1.08 V).
+xis3 SS PD VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PD series device, twice as wide as the inverter's own PMOS so the set edge keeps its speed
+xir3 RS PD VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xis3
 xis1 SET O1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal small loads on O1 and O2 to keep the latch balanced
-xis2 SET O1 VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ L 0.2u for low leakage when hot
+xis2 SET O1 SS VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ L 0.2u for low leakage when hot
 xir1 RESET O2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror of the set inverter
-xir2 RESET O2 VDDD VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of the set inverter
+xir2 RESET O2 RS VDDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of the set inverter
 
 * SR LATCH
 * PD is a third input on the BIT side, so BIT is held low in power-down.

@@ -60,7 +60,7 @@ On a fresh machine with the chip image, from a clone of this repository:
 | Command | What it does |
 |---|---|
 | `make wake SPEED=fast` | runs the path from power-down to the first valid bit on transistors at the typical corner and prints the wake time |
-| `make test` | runs the pytest suite, then `signoff run signoff/pavleak.toml`, then prints `signoff/pending` |
+| `make test` | runs the pytest suite, draws and extracts the core, runs our own LU.b and wide-metal check, then `signoff run` on signoff/pavleak.toml and signoff/core.toml, then prints `signoff/pending` |
 
 Other targets:
 
@@ -72,7 +72,9 @@ Other targets:
 | `make kcount-negative` | runs one negative-polarity phase II on transistors at tt |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md) |
 | `make cosim` | compiles the sequencer for ngspice's d_cosim (the signoff and wake targets call it) |
-| `make gds` | not built yet: the drawn core is pending |
+| `make gds` | draws the core's leaves (OTA, CMFB, trim, switched-capacitor network) into build/gds/ with gdstk and the kit's PCells |
+| `make extract` | extracts the drawn trim and merges its parallel fingers into build/reduced/ for simulation |
+| `make rules` | measures LU.b and the wide-metal spacing rules on each drawn leaf with our own script (layout/rules.py) |
 
 ## Sign-off
 
@@ -86,6 +88,7 @@ which CI prints, with the best figure and the reason of each. The locked limits 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, and the levels pavleak_core and pavleak |
+| layout/ | the gdstk scripts of the drawn leaves, the PCell bridge, our own rule check and the netlist reduction |
 | benches/ | ngspice decks and command benches, one per row |
 | rtl/ | the sequencer in SystemVerilog |
 | model/ | the real-number SystemVerilog model and its runner |

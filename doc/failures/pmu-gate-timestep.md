@@ -8,3 +8,9 @@
   gate, and the solver could not follow the node.
 - Fix: a 1 pF gate filter from pmuref to the PMU supply, as a PMU's bias line has. Both trim runs then ran
   through their five windows (the same decks with only that line added, outside signoff).
+- Seen again: the same stop at pmuref in two of the 32 trim runs of a corner run, on a tree whose layout
+  work did not land (its commits were lost with the machine, so no hash is given), after the PMOS tail
+  switched on with the pin node a bare 1 pF.
+- Fix: a 200 ohm pad and ESD resistance between the mirror output and the pin, with 1.5 pF of pin, pad
+  and route on the IP side (commit 98da5c5). Both stopped decks ran through on that tree. The CI run
+  named in the README is the first on the landed tree.
