@@ -16,7 +16,7 @@ cosim:
 sizing:
 	$(PYTHON) -m sizing
 
-LEAVES := pavleak_ota pavleak_cmfb pavleak_sc pavleak_trim
+LEAVES := pavleak_bias pavleak_ota pavleak_cmfb pavleak_sc pavleak_trim
 
 # The core's drawn leaves, into build/gds (never committed)
 gds:

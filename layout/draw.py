@@ -8,7 +8,7 @@ import gdstk  # noqa: E402
 
 import kit  # noqa: E402
 
-LEAVES = {"pavleak_ota": "ota", "pavleak_sc": "sc", "pavleak_cmfb": "cmfb", "pavleak_trim": "trim"}
+LEAVES = {"pavleak_ota": "ota", "pavleak_sc": "sc", "pavleak_cmfb": "cmfb", "pavleak_trim": "trim", "pavleak_bias": "bias"}
 
 
 def write(top, path):
