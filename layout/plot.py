@@ -46,7 +46,7 @@ def main():
     axes.set_xlabel("um")
     axes.set_ylabel("um")
     handles = [plt.Rectangle((0, 0), 1, 1, color=c, alpha=0.6) for _, c in STYLE]
-    axes.legend(handles, [n for n, _ in STYLE], fontsize=7, loc="upper right", ncol=5)
+    axes.legend(handles, [n for n, _ in STYLE], fontsize=7, loc="upper left", ncol=2)
     figure.tight_layout()
     out = os.path.join(kit.ROOT, "doc", "core_layout.png")
     figure.savefig(out)

@@ -24,7 +24,8 @@ All on 2026-12-24, one command per corner, started by hand with the commands tha
   drive_decode ota_step --corner CORNER -j 7 --out build/crossings/CORNER`, on commit 915406c. cm_loop at
   split_low_analog and split_low_digital ran the deck of commit 9d65761 (the CMC servo); at the other three
   corners it ran the bisection of 915406c, which converged there.
-- ipd: `signoff sim crossings/crossings.toml ipd --corner CORNER -j 1`, on commit 915406c.
+- ipd: `signoff sim crossings/crossings.toml ipd --corner CORNER -j 1`, on commit 915406c, and again on
+  2026-12-25 on commit 61509a4 after the mend of the supply crossings.
 - mean128: `signoff sim crossings/crossings.toml mean128 --corner CORNER --at vin=-0.5,0,0.5 -j 1`, on the
   design of commit e414847.
 
@@ -50,23 +51,29 @@ All on 2026-12-24, one command per corner, started by hand with the commands tha
 | Figure (row) | Limit | VDDA 1.08 V, VDDD 1.32 V | VDDA 1.32 V, VDDD 1.08 V |
 |---|---|---|---|
 | 128-bit mean error, vin -0.5, 0, +0.5 FS, tt (conversion) | <= 2 %FS | 0, 0, 0 %FS | 0, 0 %FS; +0.5 FS not measured |
-| Power-down current, every pin, ff 105 C (ipd) | <= 500 nA | 1108.7 nA (VDDD 977.0 nA, VDDA 92.5 nA) | 3355.9 nA (VDDA 3114.9 nA, VDDD 198.6 nA) |
+| Power-down current, every pin, ff 105 C (ipd), commit 61509a4 | <= 500 nA | 462.55 nA (VDDD 312.8, VDDA 110.4, IBIAS 26.7 nA) | 379.57 nA (VDDD 206.3, VDDA 130.3, IBIAS 30.0 nA) |
+| The same on commit 915406c, before the mend | <= 500 nA | 1108.7 nA (VDDD 977.0 nA, VDDA 92.5 nA) | 3355.9 nA (VDDA 3114.9 nA, VDDD 198.6 nA) |
 
 ## What misses, and what is open
 
-- **ipd at split supplies: missed by 2.2 and 6.7 times.** With the supplies equal, the CI corner gives
-  480.7 nA. Apart, the current grows on the higher supply, which points at the signals that cross between
-  VDDA and VDDD without a level shift: PD and PDB drive PMOS gates on VDDA (the bias's PD devices and pulls,
-  the trim's output switches, the CMFB's timer switch, the kick inverter), and HOLD runs from the CMFB on
-  VDDA into the clock generator on VDDD. Which of them carry the current was not probed yet. The fix is a
-  level shift of PD into the VDDA domain and of HOLD into the VDDD domain. Listed in signoff/pending.
+- **ipd at split supplies: missed by 2.2 and 6.7 times on commit 915406c, met on 61509a4.** Logic levels
+  crossed between VDDA and VDDD in power-down without a level shift: PMOS on VDDA had gates driven from
+  VDDD, and the comparator's output inverters on VDDD took inputs held at VDDA. The cause, how it was
+  found and the mend are in the failure note on power-down current at split supplies (doc/failures/).
 - **mean128 at VDDA 1.32 V, VDDD 1.08 V, +0.5 FS: not measured.** The transient stopped 50.0 us into the
   run with a timestep too small at the rig's PMU node pmuref, despite the 1 pF gate filter. A copy with the
   PMU mirror replaced by a current source with a soft compliance stopped as well, 31.0 us in, at pmuout,
-  so the stop sits at the IBIAS pin and not in the mirror alone. Not analysed further.
+  so the stop sits at the IBIAS pin and not in the mirror alone. Run again on 2026-12-25 on commit 61509a4
+  (`signoff sim crossings/crossings.toml mean128 --corner split_low_digital --at vin=0.5 -j 1`), with the
+  pad resistance of the rig: it stopped 129.0 us into the run with the same message at pmuref. Not analysed
+  further.
 - **ota_dc in slow mode at ff_hot_low: no figure.** The bench printed no gain point (gain_min_db keeps its
-  start value of 180 dB and gain_max_db is -inf); why its common-mode search found nothing there was not
-  analysed.
+  start value of 180 dB and gain_max_db is -inf). Run again on 2026-12-25 on commit 61509a4 (`signoff sim
+  crossings/crossings.toml ota_dc --corner ff_hot_low -j 2`) with the same result; a copy of its deck that
+  prints the centre point shows the output at -0.618 V differential with zero input and the trim at code 256,
+  beyond the 0.4 V range, so the outward walk took no gain point. The fast mode gave 60.61 dB there. Which
+  device unbalances the output at that corner in slow mode was not probed; the trim's step failing at the
+  same corner points at the trim array.
 - **trim_step at ff_hot_low: 905 to 1046 uV** in all 8 samples, against about 115 uV at every other corner.
   The array's step breaks down at ff, 105 C and 1.08 V; not analysed. trim_step is pending at the CI corners
   too.
