@@ -33,8 +33,11 @@ the array's centre.
 
 Magic extracts capacitance only ("c"); wire resistance is not extracted. The estimated wire loads and bottom-plate estimates left
 the leaf schematics when the leaves were drawn, and the loads between blocks moved to pavleak_core and
-pavleak. signoff/pavleak.toml simulates the extracted OTA, CMFB and SC network. The trim and the bias stay
-schematics there (signoff/pending), and signoff/core.toml simulates them drawn.
+pavleak. signoff/pavleak.toml simulates the extracted bias, OTA, CMFB and SC network. The trim stays a
+schematic there (signoff/pending), and signoff/core.toml simulates it drawn. With the extracted bias (`signoff sim` of a copy of the
+configuration with the bias's layout key, on commit 5a2aaf8), wake at tt gave 1.5155 and 2.0155 us and
+ota_pm and cm_pm at fast 76.6 and 83.3 deg, as with the schematic bias; ota_gain at fast and slow_cold moved by
+0.1 dB or less; trim_range at slow_cold read 7.27 mV.
 
 The trim's extraction holds 3,675 MOS fingers. layout/reduce.py merges parallel fingers and drops the
 shorted dummies, which leaves 137 devices and every one of Magic's 667 capacitors (`make extract`, into
