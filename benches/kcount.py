@@ -31,6 +31,12 @@ LEAK_START = 0.15
 LEAK_CHARGE = 5
 LEAK_SAMPLES = 25
 
+# A state is read at the end of phi2, this long before the CLK edge that starts the cycle, as the trim bench
+# reads it. The outputs dip with the start of phi1, when the CMFB's refresh caps, which hold no differential
+# charge, join them: at the strobe the difference reads 0.878 of the settled state (a count run at fast)
+# while the OTA restores it, and a read there lands on a slope that moves with the solver's steps.
+SETTLED = 20e-9
+
 # Threshold tracking in normal mode, as (cycles, VREFP - VCM) from the release edge.
 TRACKING = ((7, 1.0e-3), (5, 0.25e-3), (7, 0.05e-3))
 TRACKING_SKIP = 2
@@ -109,13 +115,19 @@ def reference_lines(changes):
             "vvrefn": f"vvrefn vrefn_s 0 {pwl([(t, VCM - v) for t, v in changes], VCM)}"}
 
 
+def state_time(cycle):
+    """Where the state that a cycle's strobe decides on is read: settled, at the end of the phi2 before."""
+    return edge(cycle) - SETTLED
+
+
 def strobe_loop(first, last, with_bit=False):
-    """Control lines printing the state, and the bit if asked, at the strobe of each cycle."""
+    """Control lines printing each cycle's state, read before its strobe, and the bit if asked."""
     lines = [f"let c = {first}",
              f"while c <= {last}",
              f"  let t_from = {RELEASE - TCLK / 5:.9e} + c * {TCLK:.9e}",
              "  meas tran t_strobe when v(xdut.strobe)=$&half rise=1 td=$&t_from",
-             "  meas tran y_at find y at=$&t_strobe",
+             f"  let t_state = {RELEASE - SETTLED:.9e} + c * {TCLK:.9e}",
+             "  meas tran y_at find y at=$&t_state",
              "  let state = y_at",
              "  echo \"strobe = $&c\"",
              "  print state"]
@@ -310,7 +322,8 @@ let y = v(xdut.outp) - v(xdut.outn)
 let c = {plan['first_bit']}
 let t_from = {edge(plan['first_bit']) - TCLK / 5:.9e}
 meas tran t_first when v(xdut.strobe)=$&half rise=1 td=$&t_from
-meas tran y_first find y at=$&t_first
+let t_state = {state_time(plan['first_bit']):.9e}
+meas tran y_first find y at=$&t_state
 let charged = y_first
 print charged
 

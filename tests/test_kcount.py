@@ -232,3 +232,12 @@ def test_errors_catch_a_failed_measure():
            " meas tran tx when v(a)=0.5 rise=3 failed!\nNote: Simulation executed from .control section\n")
     assert len(kcount.errors(log)) == 2
     assert kcount.errors("state = 1e-3\nNote: Dynamic gmin stepping completed\n") == []
+
+
+def test_state_is_read_before_the_cycle_edge():
+    # The state a strobe decides on is the settled end of the phi2 before, 20 ns ahead of the CLK edge.
+    assert kcount.state_time(3) == pytest.approx(kcount.RELEASE + 3 * kcount.TCLK - 20e-9, abs=1e-15)
+    assert kcount.state_time(3) < kcount.edge(3)
+    loop = kcount.strobe_loop(0, 4)
+    assert "meas tran y_at find y at=$&t_state" in loop
+    assert "find y at=$&t_strobe" not in loop

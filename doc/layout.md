@@ -21,7 +21,8 @@ The plot is made by layout/plot.py from the GDS of `make gds`.
 | pavleak_trim | 230.4 x 292.8 um | 67,458 um2 | 98 unit rows of 16 units, reference and segments interleaved by rows and mirrored about the array's centre, dummy fingers and rows around the array |
 
 Areas are the figures of `signoff run signoff/core.toml` on commit 61509a4 (SIGNOFF PASS: DRC clean, LVS
-matched, each leaf's row met on its extracted netlist). The arrangements are pattern constants at the top
+matched, each leaf's row met on its extracted netlist). The bias has no row of its own there: the
+benches of the OTA, CMFB and trim rows (ota_dc, cmfb_preset, trim_range) run with it drawn. The arrangements are pattern constants at the top
 of each script (ARRAY in sc.py, PAIR, SINK, CASCODE and FOLD in ota.py, ROWS in trim.py, MIRROR and
 SOURCES in bias.py), so a slip in one letter moves one unit, which is what the planted layout fault does.
 
