@@ -168,9 +168,10 @@ test or run are this project's. Figures name their run in runs/ or in README's r
    * - FC5
      - The count bench could not start at ss -40 C.
      - high
-     - benches/kcount.py starts in PD, charges Ci on transistors with the feedback zeroed, reads the state at
-       the first phase II strobe and hands it to the model, with the comparator threshold and the
-       integrator's transfer gain of the same run.
+     - benches/kcount.py starts in PD, charges Ci on transistors with the feedback zeroed, reads the state
+       that the first phase II strobe decides on and hands it to the model, with the comparator threshold
+       and the integrator's transfer gain of the same run. Every state is read at the settled end of phi2,
+       since the outputs dip by 12 % at the strobe (the failure note on the count bench's state read).
      - kcount at every corner.
    * - FC6
      - The model's count left out the comparator threshold; kcount ran on nominal devices only.
@@ -197,9 +198,11 @@ test or run are this project's. Figures name their run in runs/ or in README's r
    * - FC9
      - Split supplies, VDDA and VDDD apart within 1.08 to 1.32 V, were never tried.
      - medium
-     - Run outside CI (crossings/crossings.toml, make crossings): mean128 converts at both splits, but ipd at
-       ff 105 C reads 1109 nA with VDDD high and 3356 nA with VDDA high, since PD, PDB and HOLD cross the
-       domains without a level shift. The level shifts are not made yet.
+     - Run outside CI (crossings/crossings.toml, make crossings): mean128 converts at both splits (+0.5 FS
+       with VDDD low not measured: the rig's PMU node stops the solver), but ipd at ff 105 C read 1109 nA
+       with VDDD high and 3356 nA with VDDA high, since logic levels crossed the domains. The trim and the
+       CMFB make their own PD on VDDA, the bias's SPEEDB inverter moved to VDDD, and the comparator's
+       output inverters are cut by PD: ipd then reads 462.6 and 379.6 nA (commit 61509a4).
      - doc/crossings.md; signoff/pending (crossings).
    * - FC10
      - A decision taken under the CMFB preset would count as valid.
