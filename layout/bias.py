@@ -104,14 +104,7 @@ def draw():
     layout.wire()
 
     # RAILS
-    for rail in rails:
-        layout.tap("ptap1", rail, x0, x1)
-    for rail in wells:
-        layout.tap("ntap1", rail, x0, x1)
-    for edge in (x0 + 0.15, x1 - 1.15):
-        kit.rect(top, "Metal1", edge, rails[0] + 0.08, edge + 1.0, rails[-1] + 0.92)
-        kit.rect(top, "Metal1", edge, wells[0] + 0.08, edge + 1.0, wells[-1] + 0.92)
-    kit.rect(top, "NWell", x0 - 0.3, wells[0] - 0.3, x1 + 0.3, wells[-1] + TAP + 0.3)
+    layout.rails(rails, wells, x0, x1)
 
     # PORTS
     for net in ("IBIAS", "SPEED", "PD", "PDB", "VCM", "VCN", "VCP", "VBCM", "ITRIM"):

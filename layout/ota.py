@@ -69,6 +69,18 @@ class Layout:
         cell = kit.device(kind, w="1u", l=um(x1 - x0))
         self.top.add(gdstk.Reference(cell, (x1, y), rotation=math.pi / 2))
 
+    def rails(self, rails, wells, x0, x1):
+        """Substrate taps on the NMOS rails and well taps on the PMOS rails, joined by Metal1 at both ends,
+        inside one n-well over the PMOS rows."""
+        for rail in rails:
+            self.tap("ptap1", rail, x0, x1)
+        for rail in wells:
+            self.tap("ntap1", rail, x0, x1)
+        for edge in (x0 + 0.15, x1 - 1.15):
+            kit.rect(self.top, "Metal1", edge, rails[0] + 0.08, edge + 1.0, rails[-1] + 0.92)
+            kit.rect(self.top, "Metal1", edge, wells[0] + 0.08, edge + 1.0, wells[-1] + 0.92)
+        kit.rect(self.top, "NWell", x0 - 0.3, wells[0] - 0.3, x1 + 0.3, wells[-1] + TAP + 0.3)
+
     def row(self, y, units, rail, gates, strips, center=None):
         """Units side by side on the rail below y (its active top), strip buses under them, gate bar and
         gate buses above. Returns the active bottom of the next rail."""
@@ -220,14 +232,7 @@ def draw():
     # RAILS
     (x0, _), (x1, _) = top.bounding_box()
     x0, x1 = kit.snap(x0 - 1.5), kit.snap(x1 + 1.5)
-    for rail in rails:
-        layout.tap("ptap1", rail, x0, x1)
-    for rail in wells:
-        layout.tap("ntap1", rail, x0, x1)
-    for edge in (x0 + 0.15, x1 - 1.15):
-        kit.rect(top, "Metal1", edge, rails[0] + 0.08, edge + 1.0, rails[-1] + 0.92)
-        kit.rect(top, "Metal1", edge, wells[0] + 0.08, edge + 1.0, wells[-1] + 0.92)
-    kit.rect(top, "NWell", x0 - 0.3, wells[0] - 0.3, x1 + 0.3, wells[-1] + TAP + 0.3)
+    layout.rails(rails, wells, x0, x1)
 
     # PORTS
     for net in ("INP", "INN", "OUTP", "OUTN", "CMC", "TRIMP", "TRIMN", "NB", "VCN", "VCP", "PD", "PDB"):
