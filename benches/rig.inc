@@ -17,10 +17,13 @@ vnext vdd_next 0 {vddd}
 * draws nothing. vpin carries the pin current alone, apart from the mirror's reference.
 ipmuref pmuref 0 dc 1u
 xpmud pmuref pmuref pmu pmu sg13_lv_pmos w=4u l=8u ng=1 as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ long for a flat output current
-xpmuo pmuout pmuref pmu pmu sg13_lv_pmos w=4u l=8u ng=1 as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ same as its diode
+xpmuo pmuout pmug pmu pmu sg13_lv_pmos w=4u l=8u ng=1 as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ same as its diode
 * The PMU filters its mirror's gate line. Without a filter the gate node, with only the two gates on it,
 * stopped ngspice at release (timestep too small at pmuref) in the trim and count benches.
 xpmuf pmuref pmu cparasitic c=1p $ gate filter on the PMU side
+* The output's gate sits behind the gate line's own resistance. With both gates on the filter node, kcount's
+* leak run at slow stopped there at release again, 0.55 us after PD fell (timestep too small at pmuref).
+rpmug pmuref pmug 1k $ gate line resistance, well under a nanosecond with the output's gate
 vpin pmuout pin_pmu 0
 * The pad and its ESD resistor sit between the PMU's mirror and the pin. With the pin node a bare capacitor,
 * ngspice stopped at pmuref (timestep too small) in 2 of 32 trim runs when the tail switched on.

@@ -14,3 +14,11 @@
 - Fix: a 200 ohm pad and ESD resistance between the mirror output and the pin, with 1.5 pF of pin, pad
   and route on the IP side (commit 98da5c5). Both stopped decks ran through on that tree. The CI run
   named in the README is the first on the landed tree.
+- Seen again: kcount at slow on commit c9d8182 (extracted bias in pavleak.toml) stopped in its first leak
+  run with a timestep too small at pmuref, 0.55 us after PD fell; ngspice then printed only the failed
+  measures of the cut-short run.
+- Fix: the output's gate sits behind 1 kohm of gate line from the filter node (rpmug). A copy of the
+  stopped deck ran through with it, while the same copy without it stopped at the same time; wake at tt
+  gave 1.5155 and 2.0155 us with and without it. A 100 kohm, 1 pF filter on the output's gate alone also
+  ran through, but held the PMU's current back at release and moved wake at tt edge 0 to 2.5155 us, since
+  the rig then modelled a slower PMU than the one the IP is specified against.
