@@ -20,5 +20,5 @@
 - Fix: the output's gate sits behind 1 kohm of gate line from the filter node (rpmug). A copy of the
   stopped deck ran through with it, while the same copy without it stopped at the same time; wake at tt
   gave 1.5155 and 2.0155 us with and without it. A 100 kohm, 1 pF filter on the output's gate alone also
-  ran through, but held the PMU's current back at release and moved wake at tt edge 0 to 2.5155 us, since
-  the rig then modelled a slower PMU than the one the IP is specified against.
+  ran through, but held the PMU's current back at release and moved wake at tt edge 0 to 2.5155 us: it
+  changed the rig's PMU and not only the solver's path, so it was not kept.
