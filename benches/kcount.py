@@ -309,6 +309,10 @@ xseq clk rst_n pd start pol 0 0 0 dout sel_in1 sel_in0 sel_ref1 sel_ref0 done k_
 
 .control
 set num_threads=1
+* The sequencer's d_cosim is an XSPICE device, for which ngspice lowers trtol from 7 to 1 unless xtrtol is
+* set. 7 is what every other deck of this bench runs at; at tt it gave the same count, charged state to
+* 1 uV and transfer gain to 1e-4 as 1, and the bench took 18 % less CPU time.
+set xtrtol=7
 save v(xdut.outp) v(xdut.outn) v(xdut.strobe) v(dout) v(done) v(first) v(k_ovf)
 + v(xseq.k9) v(xseq.k8) v(xseq.k7) v(xseq.k6) v(xseq.k5) v(xseq.k4) v(xseq.k3) v(xseq.k2) v(xseq.k1) v(xseq.k0)
 stop when v(done) gt $&half
