@@ -177,7 +177,7 @@ test or run are this project's. Figures name their run in runs/ or in README's r
      - The model's count left out the comparator threshold; kcount ran on nominal devices only.
      - medium
      - The model takes the threshold and the gain measured in the same run. Mismatch samples are run outside
-       CI, since each takes 16 to 24 minutes of one core.
+       CI, since each takes about 41 minutes of one core (2448 s at tt).
      - runs/kcount.md (4 samples at tt, recorded); the mismatch row is listed in signoff/pending.
    * - FC7
      - In PD the bias shunted the PMU's 1 uA to VSS, and ipd counted two supplies only.

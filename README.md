@@ -72,7 +72,7 @@ Other targets:
 | `make kcount-negative` | runs one negative-polarity phase II on transistors at tt |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md) |
 | `make cosim` | compiles the sequencer for ngspice's d_cosim (the signoff and wake targets call it) |
-| `make gds` | draws the core's leaves (OTA, CMFB, trim, switched-capacitor network) into build/gds/ with gdstk and the kit's PCells |
+| `make gds` | draws the core's leaves (bias, OTA, CMFB, trim, switched-capacitor network) into build/gds/ with gdstk and the kit's PCells |
 | `make extract` | extracts the drawn trim and merges its parallel fingers into build/reduced/ for simulation |
 | `make rules` | measures LU.b and the wide-metal spacing rules on each drawn leaf with our own script (layout/rules.py) |
 

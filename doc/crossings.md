@@ -65,8 +65,9 @@ All on 2026-12-24, one command per corner, started by hand with the commands tha
   PMU mirror replaced by a current source with a soft compliance stopped as well, 31.0 us in, at pmuout,
   so the stop sits at the IBIAS pin and not in the mirror alone. Run again on 2026-12-25 on commit 61509a4
   (`signoff sim crossings/crossings.toml mean128 --corner split_low_digital --at vin=0.5 -j 1`), with the
-  pad resistance of the rig: it stopped 129.0 us into the run with the same message at pmuref. Not analysed
-  further.
+  pad resistance of the rig: it stopped 129.0 us into the run with the same message at pmuref. On commit
+  a249d5a, with 1 kohm of gate line before the PMU mirror's output, it stopped 107.0 us in, again at
+  pmuref. Not analysed further.
 - **ota_dc in slow mode at ff_hot_low: no figure.** The bench printed no gain point (gain_min_db keeps its
   start value of 180 dB and gain_max_db is -inf). Run again on 2026-12-25 on commit 61509a4 (`signoff sim
   crossings/crossings.toml ota_dc --corner ff_hot_low -j 2`) with the same result; a copy of its deck that

@@ -16,6 +16,13 @@ The corner row kcount (at most 3 counts) is met at tt, slow and slow_cold and mi
 | 2026-12-24 | same run | e414847 | slow | gain 0.907, charged 24.3 mV, K 22 against 22, k_error 0, 1041 s |
 | 2026-12-24 | same run | e414847 | slow_cold | gain 0.985, charged 103.2 mV, K 87 against 86, k_error 1, 1716 s |
 | 2026-12-24 | same run | e414847 | fast | gain 0.886, charged 123.7 mV, K 119 against 115, k_error 4, 2227 s |
+| 2026-12-25 | `signoff sim` of a copy of the configuration whose count deck also wrote its waveform (outside signoff's bench list) | 61509a4, extracted OTA, CMFB and SC | fast | gain 0.914, charged 111.37 mV, K 109 against 101, k_error 8, 3334 s |
+| 2026-12-25 | `signoff sim signoff/pavleak.toml kcount --corner CORNER --out build/kc2/CORNER -j 1` | c9d8182 (states read at the end of phi2), extracted bias as well | tt | gain 0.9933, charged 81.55 mV, K 67 against 68, k_error 1, 2975 s |
+| 2026-12-25 | same command | c9d8182 | slow_cold | gain 0.9937, charged 93.89 mV, K 78 against 78, k_error 0, 3188 s |
+| 2026-12-25 | same command | c9d8182 | slow | no figure: the first leak run stopped at the rig's pmuref 0.55 us after release (the PMU gate-line failure note) |
+| 2026-12-25 | `signoff sim signoff/pavleak.toml kcount --corner slow --out build/kc3/slow -j 1` | working tree of a249d5a (the PMU gate line's 1 kohm), before xtrtol | slow | gain 0.9929, charged 19.33 mV, K 16 against 16, k_error 0, 1868 s |
+| 2026-12-25 | same bench with `set xtrtol=7` in the count deck (a copy of kcount.py, private configuration) | c9d8182 | tt | gain 0.9932, charged 81.54 mV, K 67 against 68, k_error 1, 2448 s |
+| 2026-12-25 | same | c9d8182 | fast | gain 0.9922, charged 135.45 mV, K 112 against 113, k_error 1, 2976 s |
 
 At fast the model's steps come out 3.4 % larger than those on transistors over a discharge of 119 cycles. The
 gain is fitted on tracking steps of 1 mV and less near the comparator threshold, while the discharge runs from
@@ -23,6 +30,18 @@ gain is fitted on tracking steps of 1 mV and less near the comparator threshold,
 analysed.
 
 The first tt run missed by 4 counts because the model stepped the full 1.2 mV while the integrator applies 0.910 of it. The model now takes the gain from the same run.
+
+## The miss at fast: the state was read on the dip at the strobe
+
+The 3.4 % at fast came from where the bench read the state. It read each state at the comparator's strobe,
+where the outputs dip with the start of phi1 and the OTA is still restoring them: the waveform of the
+count run of 61509a4 gives the strobe reading at 0.8776 of the settled state throughout the count, on a slope
+of several mV a nanosecond, so each reading carried a scale error and a timing error. The gain of 0.89 to 0.91
+was that scale, fitted on small tracking steps, while the charged state was read at another point of the
+same slope. Read at the end of phi2, 20 ns before the CLK edge, as the trim bench reads it, the same waveform
+gives a transfer gain of 0.9925, the leak runs' p over the count, and 110 against 109 counts. The bench was
+changed so (commit c9d8182); the runs above from build/kc2 and the xtrtol runs are on that bench, and the
+failure note on the count bench's state read gives the figures.
 
 ## Mismatch samples at tt
 
