@@ -39,3 +39,16 @@ input grounded, feedback at analog ground) and fits the offset of each code from
 slow_cold sample 6 stopped 0.5 us after release with "timestep too small" on node ibias, so the row is not
 measured at every corner yet. tt and slow have not been run with the shunt. Every value measured is under
 24 uV, and at each corner the best code has residuals of opposite sign on its two neighbours.
+
+## Run 4, slow, extracted bias, OTA, CMFB and SC network
+
+- Date: 2026-12-25, tree of commit 6b5e9d8 (its cells and benches).
+- Command: `signoff sim signoff/pavleak.toml trim --corner slow --samples 8 -j 6 --out build/trim_slow`
+- Residuals: 2.39, 29.93, 17.56, 6.35, 16.50, 23.45, 12.38, 30.02 uV (largest 30.02 uV, sample 8, 0.02 uV over
+  the row).
+- Sample 8's windows: code 249 gives +30.02 uV, 248 gives -34.81 uV and 250 gives +102.94 uV, so its steps are
+  64.8 and 72.9 uV and no code lies within 30 uV. Sample 2's steps are 68.9 and 48.9 uV. At slow the
+  trim's step is the trim_step row's problem (runs/trim_step.md): with the range held at slow_cold, the step at
+  slow cannot fall below about 44 uV in the mean, and a residual up to half the local step is left.
+- Nominal (the trim search inside kcount at slow on the same tree): code 256 gives -29.56 uV, 257 gives
+  +41.04 uV and 255 -43.79 uV; the midscale carry steps by 70.6 uV.
