@@ -21,9 +21,10 @@ xpmuo pmuout pmug pmu pmu sg13_lv_pmos w=4u l=8u ng=1 as=1.3600p ad=1.3600p ps=8
 * The PMU filters its mirror's gate line. Without a filter the gate node, with only the two gates on it,
 * stopped ngspice at release (timestep too small at pmuref) in the trim and count benches.
 xpmuf pmuref pmu cparasitic c=1p $ gate filter on the PMU side
-* The output's gate sits behind the gate line's own resistance. With both gates on the filter node, kcount's
-* leak run at slow stopped there at release again, 0.55 us after PD fell (timestep too small at pmuref).
-rpmug pmuref pmug 1k $ gate line resistance, well under a nanosecond with the output's gate
+* The PMU buffers the gate line to its output device, so the output's drain steps do not reach the diode.
+* With the output's gate on the diode's node, directly or through 1 kohm, ngspice stopped at pmuref (timestep
+* too small) in kcount's leak run at slow, a trim run at slow_cold and mean128 at split supplies.
+epmug pmug 0 pmuref 0 1 $ gate line buffer on the PMU side
 vpin pmuout pin_pmu 0
 * The pad and its ESD resistor sit between the PMU's mirror and the pin. With the pin node a bare capacitor,
 * ngspice stopped at pmuref (timestep too small) in 2 of 32 trim runs when the tail switched on.

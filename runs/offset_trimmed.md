@@ -52,3 +52,21 @@ measured at every corner yet. tt and slow have not been run with the shunt. Ever
   slow cannot fall below about 44 uV in the mean, and a residual up to half the local step is left.
 - Nominal (the trim search inside kcount at slow on the same tree): code 256 gives -29.56 uV, 257 gives
   +41.04 uV and 255 -43.79 uV; the midscale carry steps by 70.6 uV.
+
+## Run 5, tt, slow_cold and fast, extracted bias, OTA, CMFB and SC network
+
+- Date: 2026-12-25, tree of commit bf9eb51.
+- Command: `signoff sim signoff/pavleak.toml trim --corner tt,slow_cold,fast --samples 8 -j 8 --out build/trim_rest`
+
+| Corner | Residual of each sample (uV) | Largest |
+|---|---|---|
+| tt | 4.78, 21.52, 14.81, 2.83, 35.15, 21.82, 25.19, 1.83 | 35.15 (sample 5) |
+| slow_cold | 10.88, 0.80, 9.56, none, 28.07, 1.23, 17.32, 10.63 | 28.07 of 7 |
+| fast | 12.32, 7.16, 10.51, 8.40, 16.63, 18.81, 16.99, 3.23 | 18.81 |
+
+- tt sample 5: code 265 gives +35.15 uV and 264 gives -63.97 uV, a step of 99.1 uV, so no code lies within
+  30 uV. The trim's steps at its carries are the trim_step row's problem (runs/trim_step.md).
+- slow_cold sample 4 stopped 10.7 us into the run with a timestep too small at the rig's pmuref.
+- fast sample 6 read code 231 at +28.27 uV in window 1, just after the step from code 256, and at -18.81 uV in
+  window 4: the first window after a large code change reads the trim current while it still settles (the
+  trim_wake row's gate lines). The residual is taken from windows 2 to 4, the final code and its neighbours.

@@ -22,3 +22,8 @@
   gave 1.5155 and 2.0155 us with and without it. A 100 kohm, 1 pF filter on the output's gate alone also
   ran through, but held the PMU's current back at release and moved wake at tt edge 0 to 2.5155 us: it
   changed the rig's PMU and not only the solver's path, so it was not kept.
+- Seen again with the 1 kohm: trim at slow_cold sample 4 stopped 10.7 us in (commit bf9eb51's tree), and
+  mean128 at VDDA 1.32, VDDD 1.08 V stopped 107.0 us in, both at pmuref.
+- Fix: the PMU buffers its gate line, so the diode's node carries only the diode, its reference and the
+  1 pF (epmug, a unity-gain source in place of the 1 kohm). The stopped trim deck, copied with that change
+  alone, ran through (residual 1.47 uV at code 303), and wake at tt gave 1.5155 and 2.0155 us as before.
