@@ -19,36 +19,43 @@ fits p and the residual offset from the counts of both polarities.
 
 ## Results
 
-All figures come from the schematic netlists (no layout is drawn), from `signoff run signoff/pavleak.toml -j 6`
-on the design of commit e414847 on 2026-12-24 (84 minutes on 6 cores, beside the crossing runs), unless the row
-says otherwise. cm_pm comes from `signoff sim signoff/pavleak.toml cm_loop --corner CORNER` at each corner on
-commit 9d65761, whose bench sets CMC by a DC servo. The full lists of corners and project rows are in
-build/signoff/pavleak/spec/table.md after a run. Crossings beyond the four corners (split supplies among them)
-are in doc/crossings.md.
+From the CI run of commit 008b0c7 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+04:34 to 06:27 UTC, 113 minutes): `signoff run signoff/pavleak.toml` ended in SIGNOFF FAIL and
+`signoff run signoff/core.toml` in SIGNOFF PASS. pavleak failed because conversion at fast (two runs stopped at
+the 30-minute time-out) and kcount at slow (the rig's PMU node stopped ngspice) gave no figure and were not on
+that commit's pending list; both are on it now, and the mean128 bench has 60 minutes, in later commits that CI
+has not run yet. "Extracted" means the bias, OTA, CMFB and switched-capacitor
+network from their drawn layouts (Magic, capacitance only) with the trim, comparator, clock generator and
+drivers as schematics; the trim runs drawn in signoff/core.toml. The full lists of corners and project rows
+are in build/signoff/pavleak/spec/table.md after a run. Crossings beyond the four corners (split supplies among
+them) are in doc/crossings.md, and are from schematics.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| ota_gain, least OTA gain over +-0.4 V | >= 60 dB | 60.7 dB | slow, fast mode | schematic | met |
-| ota_gain_max (project row), greatest gain | <= 74 dB | 72.3 dB | fast, fast mode | schematic | met |
-| ota_settle, 0.1 % settling of the largest step | <= 400 ns | 392.1 ns | slow | schematic | met |
-| ota_pm, differential loop phase margin | >= 60 deg | 78.4 deg | fast, fast mode | schematic | met |
-| cm_pm, common-mode loop phase margin | >= 45 deg | 84.1 deg | fast, fast mode | schematic | met |
-| trim_range, offset nulled each way | >= 6 mV | 7.36 mV | slow_cold | schematic | met |
-| trim_step (project row), largest step between codes, 8 samples | <= 50 uV | 114.8 uV | tt, sample 8 | schematic | unmet, pending |
-| trim_wake (project row), trim current within 1 % after release | <= 0.9 us | 1.65 us | slow | schematic | unmet, pending |
-| offset_trimmed, residual at the best code, 8 samples | <= 30 uV | 28.2 uV | slow, sample 8 | schematic | met |
-| conversion_tt, 128-bit mean at -0.5, 0, +0.5 FS | <= 2 %FS | 0 %FS | tt | schematic | met |
-| conversion, same at every corner | <= 2 %FS | 0 %FS | every corner | schematic | met |
-| wake_fast, release to first valid decision | <= 2 us | 2.52 us; met at fast on both edges and at tt on a falling-edge release | slow and slow_cold, edge 0 | schematic | unmet, pending |
-| wake_slow (stretch) | <= 20 us | 4 of 8 runs with no valid decision within 48 us | | schematic | unmet |
-| idd_fast, VDDA current converting | <= 40 uA | 21.2 uA | tt | schematic | met |
-| ipd, power-down current of every pin | <= 500 nA | 480.7 nA, without the sequencer's cells; 1109 and 3356 nA at split supplies (doc/crossings.md) | fast, 105 C | schematic | met at the CI corner; pending at split supplies |
-| kcount, count against the model | <= 3 | 4 at fast; 0 at tt and slow, 1 at slow_cold | fast | schematic and model | unmet, pending |
+| ota_gain, least OTA gain over +-0.4 V | >= 60 dB | 60.72 dB | slow, fast mode | extracted | met |
+| ota_gain_max (project row), greatest gain | <= 74 dB | 72.29 dB | fast, fast mode | extracted | met |
+| ota_settle, 0.1 % settling of the largest step | <= 400 ns | 367.4 ns | slow | extracted | met |
+| ota_pm, differential loop phase margin | >= 60 deg | 76.6 deg | fast, fast mode | extracted | met |
+| cm_pm, common-mode loop phase margin | >= 45 deg | 83.3 deg | fast, fast mode | extracted | met |
+| trim_range, offset nulled each way | >= 6 mV | 7.27 mV | slow_cold | extracted | met |
+| trim_step (project row), largest step between codes, 8 samples | <= 50 uV | 91.4 uV | | extracted | unmet, pending |
+| trim_wake (project row), trim current within 1 % after release | <= 0.9 us | 1.66 us | | extracted | unmet, pending |
+| offset_trimmed, residual at the best code, 8 samples | <= 30 uV | 30.04 uV; tt sample 8 stopped at the rig's PMU node | slow, sample 8 | extracted | unmet by 0.04 uV, pending |
+| conversion_tt and conversion, 128-bit mean at -0.5, 0, +0.5 FS | <= 2 %FS | 0 %FS; at fast only -0.5 FS measured, since the runs at 0 and +0.5 FS passed the 30-minute time-out | tt, slow, slow_cold; fast | extracted | met where measured; pending at fast |
+| wake_fast, release to first valid decision | <= 2 us | 2.52 us; met at fast on both edges (1.51, 1.00 us) and at tt on a falling-edge release (1.52 us) | slow and slow_cold, edge 0 | extracted | unmet, pending |
+| wake_slow (stretch) | <= 20 us | 12.02 us at tt, slow and slow_cold; no figure at fast | fast | extracted | unmet at fast |
+| idd_fast, VDDA current converting | <= 40 uA | 21.1 uA | tt | extracted | met |
+| ipd, power-down current of every pin | <= 500 nA | 473.9 nA, without the sequencer's cells | fast, 105 C | extracted | met |
+| kcount, count against the model | <= 3 | 1 (112 against 113 at fast, 67 against 68 at tt), 0 at slow_cold; no figure at slow, where the first leak run stopped at the rig's PMU node | tt and fast; slow | extracted and model | met where measured; pending at slow |
 | model_mean, model against transistors | <= 1.6 %FS | not built | | | pending |
 | model_sndr (stretch) | >= 60 dB | not built | | | pending |
 | logic_bench, failures | 0 | 0 | | Icarus | met |
 | logic_reset, unknown outputs | 0 | 0 | | Icarus | met |
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not built | | | pending |
+
+signoff/core.toml on the drawn leaves (the trim's netlist reduced by layout/reduce.py): DRC clean, LVS
+matched, the planted layout fault caught, and ota_gain_drawn 60.72 dB (slow, fast mode), sc_ron_drawn 3.46 kohm
+(slow_cold), cmfb_preset 0.36 to 0.73 us and trim_range_drawn 7.27 mV (slow_cold), all met.
 
 The leakage test on the model (`make leaktest`, p = 0.999, 20 uV of residual offset) gives k+ = 48 and k- = 14,
 which the solver turns back into p = 0.9990182 and 20.0 uV.

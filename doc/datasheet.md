@@ -7,8 +7,9 @@ StrongARM latch with an SR latch decides at the start of phi1, and a non-overlap
 bottom-plate switches through a decoder that also carries the two test multiplexers. The bias is an NMOS mirror
 of the 1 uA IBIAS current, scaled 5:1 by SPEED and gated off in power-down.
 
-Every figure in this note comes from the schematic netlists in ngspice with the kit's models, with estimated
-wire loads and junction areas, unless it says that it comes from the model. No layout is drawn yet.
+Every figure in this note comes from ngspice with the kit's models on the extracted bias, OTA, CMFB and
+switched-capacitor network (drawn layouts, Magic, capacitance only) with the trim, comparator, clock generator
+and drivers as schematics, unless it says that it comes from the model or from schematics.
 
 ## Pins
 
@@ -55,31 +56,33 @@ and phase II at both polarities with a 1.2 mV test level, and hands the counts t
 
 ## Performance
 
-Figures from the schematic at the CI corners (tt; ss 1.08 V 105 C; ss 1.08 V -40 C; ff 1.32 V -40 C), from
-`signoff run signoff/pavleak.toml -j 6` on the design of commit e414847 on 2026-12-24, and cm_pm from
-`signoff sim` of its bench at each corner on commit 9d65761; the typical column is the tt value of the same
-runs. Crossings beyond these corners are in the crossings note (doc/crossings.md). The README's table lists every row with its limit and status.
+Figures from the CI run of commit 008b0c7 on 2026-12-25 (`signoff run signoff/pavleak.toml` inside `.ci/run`)
+at the CI corners (tt; ss 1.08 V 105 C; ss 1.08 V -40 C; ff 1.32 V -40 C); the typical column is the tt value of
+the same run. Crossings beyond these corners are in the crossings note (doc/crossings.md), from schematics. The
+README's table lists every row with its limit and status.
 
 | Quantity | Typical | Worst | Worst at |
 |---|---|---|---|
 | OTA DC gain over +-0.4 V, fast mode | 67.7 dB | 60.7 to 72.3 dB | slow and fast |
-| Differential loop phase margin, fast mode | 81.1 deg | 78.4 deg | fast |
-| Common-mode loop phase margin, fast mode | 84.6 deg | 84.1 deg | fast |
-| Integrator settling to 0.1 %, 0.375 V step | 316 ns | 392 ns | ss 1.08 V 105 C |
-| Trim range, each direction | 9.9 mV | 7.36 mV | slow_cold |
-| Largest trim step, 8 samples | | 114.8 uV (over the 50 uV row) | tt |
-| Residual offset at the best code, 8 samples | | 28.2 uV | ss 1.08 V 105 C |
-| 128-bit mean error at -0.5, 0, +0.5 FS | 0 %FS | 0 %FS | every corner |
-| VDDA current, fast mode, converting | 21.2 uA | | tt |
-| Power-down current, every pin, CLK running | | 480.7 nA with equal supplies; 3356 nA with VDDA 1.32 V and VDDD 1.08 V | ff 105 C |
-| Comparator offset sigma | 3.4 mV | | tt, 16 samples |
+| Differential loop phase margin, fast mode | 79.5 deg | 76.6 deg | fast |
+| Common-mode loop phase margin, fast mode | 83.9 deg | 83.3 deg | fast |
+| Integrator settling to 0.1 %, 0.375 V step | 331.9 ns | 367.4 ns | ss 1.08 V 105 C |
+| Trim range, each direction | 9.77 mV | 7.27 mV | slow_cold |
+| Largest trim step, 8 samples | | 91.4 uV (over the 50 uV row) | tt, sample 1 |
+| Residual offset at the best code, 8 samples | | 30.04 uV (over the 30 uV row) | ss 1.08 V 105 C |
+| Comparator offset sigma | 3.40 mV | | tt, 16 samples |
+| 128-bit mean error at -0.5, 0, +0.5 FS | 0 %FS | 0 %FS where measured (fast: -0.5 FS only, the other two runs timed out) | every corner |
+| VDDA current, fast mode, converting | 21.1 uA | | tt |
+| Power-down current, every pin, CLK running | | 473.9 nA with equal supplies; 462.6 and 379.6 nA at split supplies (schematic) | ff 105 C |
 | Wake to the first valid decision, fast mode | 1.52 us (falling edge), 2.02 us (rising edge) | 2.52 us | ss 1.08 V, 105 C and -40 C, falling edge |
+| Discharge count against the model (kcount) | 1 count | 1 count (no figure at slow) | tt and fast |
 
-The output common mode settles within 6 mV of VCM at every corner (the wake bench's cm_static_mv). The wake
-row is met at ff on both edges and at tt on a falling-edge release; elsewhere the trim
-reference's gate lines set it (runs/wake_fast.md). Noise is not simulated: ngspice's transient is noiseless,
-and the kT/C estimate of the plan (4kT/Cs, 129 uV per cycle differentially with Cs = 1 pF) is not yet in the
-model.
+The output common mode settles within 2.1 mV of VCM at every corner (the wake bench's cm_static_mv). The wake
+row is met at ff on both edges and at tt on a falling-edge release; elsewhere the trim reference's gate lines
+set it (runs/wake_fast.md). At the comparator's strobe the outputs read 0.878 of the integrator's state, since
+the CMFB's refresh caps join them with phi1 (the failure note on the count bench's state read); a single-bit
+decision does not feel it. Noise is not simulated: ngspice's transient is noiseless, and the kT/C estimate of
+the plan (4kT/Cs, 129 uV per cycle differentially with Cs = 1 pF) is not yet in the model.
 
 ## Blocks
 

@@ -21,6 +21,10 @@ The corner row kcount (at most 3 counts) is met at tt, slow and slow_cold and mi
 | 2026-12-25 | same command | c9d8182 | slow_cold | gain 0.9937, charged 93.89 mV, K 78 against 78, k_error 0, 3188 s |
 | 2026-12-25 | same command | c9d8182 | slow | no figure: the first leak run stopped at the rig's pmuref 0.55 us after release (the PMU gate-line failure note) |
 | 2026-12-25 | `signoff sim signoff/pavleak.toml kcount --corner slow --out build/kc3/slow -j 1` | working tree of a249d5a (the PMU gate line's 1 kohm), before xtrtol | slow | gain 0.9929, charged 19.33 mV, K 16 against 16, k_error 0, 1868 s |
+| 2026-12-25 | CI run (`.ci/run`, clean clone) | 008b0c7 (xtrtol, PMU gate line buffered) | tt | gain 0.9932, K 67 against 68, k_error 1, 2146 s |
+| 2026-12-25 | same run | 008b0c7 | slow_cold | gain 0.9937, K 78 against 78, k_error 0, 2265 s |
+| 2026-12-25 | same run | 008b0c7 | fast | K 112 against 113, k_error 1, 2737 s |
+| 2026-12-25 | same run | 008b0c7 | slow | no figure: the first leak run stopped 0.55 us after release, timestep too small at pmuout |
 | 2026-12-25 | same bench with `set xtrtol=7` in the count deck (a copy of kcount.py, private configuration) | c9d8182 | tt | gain 0.9932, charged 81.54 mV, K 67 against 68, k_error 1, 2448 s |
 | 2026-12-25 | same | c9d8182 | fast | gain 0.9922, charged 135.45 mV, K 112 against 113, k_error 1, 2976 s |
 

@@ -27,3 +27,12 @@
 - Fix: the PMU buffers its gate line, so the diode's node carries only the diode, its reference and the
   1 pF (epmug, a unity-gain source in place of the 1 kohm). The stopped trim deck, copied with that change
   alone, ran through (residual 1.47 uV at code 303), and wake at tt gave 1.5155 and 2.0155 us as before.
+- Seen again with the buffer, in the CI run of 008b0c7: kcount's leak run at slow stopped 0.55 us after
+  release and trim at tt sample 8 11.0 us in, both with a timestep too small at pmuout, the mirror's output,
+  where only the output device's drain sat.
+- Tried: 1 pF of PMU output pad and route on pmuout. Copies of both stopped decks ran through with it (the
+  trim residual 1.98 uV at code 246), but wake at tt moved from 1.5155 and 2.0155 us to 2.5155 and 3.0155 us:
+  in PD the pin rises to the PMU's compliance, and at release the pin's capacitance can only be discharged by
+  the difference between the IP's draw and the PMU's 1 uA, about 1 us a picofarad a volt at 1 uA (not probed
+  in the waveform). Not kept, and the stop at pmuout is not mended yet; what
+  the PMU's pin capacitance does to the wake time belongs in the datasheet's PMU requirements.
