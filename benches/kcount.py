@@ -126,7 +126,7 @@ def strobe_loop(first, last, with_bit=False):
              f"while c <= {last}",
              f"  let t_from = {RELEASE - TCLK / 5:.9e} + c * {TCLK:.9e}",
              "  meas tran t_strobe when v(xdut.strobe)=$&half rise=1 td=$&t_from",
-             f"  let t_state = {RELEASE - SETTLED:.9e} + c * {TCLK:.9e}",
+             f"  let t_state = {state_time(0):.9e} + c * {TCLK:.9e}",
              "  meas tran y_at find y at=$&t_state",
              "  let state = y_at",
              "  echo \"strobe = $&c\"",

@@ -25,6 +25,8 @@ xpmuf pmuref pmu cparasitic c=1p $ gate filter on the PMU side
 * With the output's gate on the diode's node, directly or through 1 kohm, ngspice stopped at pmuref (timestep
 * too small) in kcount's leak run at slow, a trim run at slow_cold and mean128 at split supplies.
 epmug pmug 0 pmuref 0 1 $ gate line buffer on the PMU side
+* With the buffer, ngspice still stopped at pmuout, the output's drain, in two runs of the CI run of 008b0c7
+* (signoff/pending: kcount, offset_trimmed); a capacitor there costs wake time, see the failure note.
 vpin pmuout pin_pmu 0
 * The pad and its ESD resistor sit between the PMU's mirror and the pin. With the pin node a bare capacitor,
 * ngspice stopped at pmuref (timestep too small) in 2 of 32 trim runs when the tail switched on.
