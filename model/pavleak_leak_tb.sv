@@ -54,7 +54,9 @@ module pavleak_leak_tb;
     logic   charged_seen = 1'b0;
     integer charge_cycles = 0;
 
+    // Read 1 ns after the edge, once the sequencer's outputs of that edge have moved.
     always @(posedge clk) begin
+        #1;
         if (sel_ref == 2'b01)
             charge_cycles = charge_cycles + 1;
         if (sel_in == 2'b10 && sequencer.state == sequencer.COUNTING &&

@@ -9,7 +9,8 @@ module pavleak_model #(
     parameter real    NOISE_SIGMA = 0.0,    // kT/C noise per cycle, differential, V
     parameter real    Y0          = 0.0,    // integrator state at time zero, V
     parameter integer SEED        = 1,
-    parameter real    DOUT_DELAY  = 20.0    // strobe to DOUT, ns
+    parameter real    DOUT_DELAY  = 20.0,   // strobe to DOUT, ns
+    parameter real    PHASE_DELAY = 0.5     // CLK edge to the charge transfer, ns
 ) (
     input  logic       CLK,
     input  logic       PD,
@@ -52,20 +53,23 @@ module pavleak_model #(
         return value ? reference : -reference;
     endfunction
 
-    // STROBE AND PHI1 SAMPLE
+    // STROBE
     always @(posedge CLK) begin
         if (!PD) begin
             bit_value = (y > VCMP);
-            x = input_mux(SEL_IN);
-            if (SEL_IN == 2'b11)
-                sel_in_faults = sel_in_faults + 1;
             DOUT <= #(DOUT_DELAY) bit_value;
         end
     end
 
-    // PHI2 CHARGE TRANSFER
+    // PHI1 SAMPLE AND PHI2 CHARGE TRANSFER
+    // Both are taken a little after the falling edge, since phi1 samples until its end and the
+    // sequencer sets SEL_REF on that same edge for the phi2 that follows.
     always @(negedge CLK) begin
         if (!PD) begin
+            #(PHASE_DELAY);
+            x = input_mux(SEL_IN);
+            if (SEL_IN == 2'b11)
+                sel_in_faults = sel_in_faults + 1;
             if (SEL_REF == 2'b11)
                 sel_ref_faults = sel_ref_faults + 1;
             y = P * y + GAIN * (x - dac_mux(SEL_REF, bit_value) + VOS);
@@ -92,13 +96,21 @@ module pavleak_model #(
     endtask
 
     // MUX TIMING
-    // A code may only move while the phase that uses it is off.
+    // The clock generator opens a phase a non-overlap gap after the CLK edge that starts its half period
+    // and closes it a gate delay after the edge that ends it. A code may therefore move on the edge that
+    // starts its phase's half period or inside the other half period, never on the edge that ends it.
+    realtime rise_time = -1.0;
+    realtime fall_time = -1.0;
+
+    always @(posedge CLK) rise_time = $realtime;
+    always @(negedge CLK) fall_time = $realtime;
+
     always @(SEL_IN)
-        if (CLK === 1'b1 && PD === 1'b0)
+        if (PD === 1'b0 && ((CLK === 1'b1 && $realtime != rise_time) || $realtime == fall_time))
             sel_in_faults = sel_in_faults + 1;
 
     always @(SEL_REF)
-        if (CLK === 1'b0 && PD === 1'b0)
+        if (PD === 1'b0 && ((CLK === 1'b0 && $realtime != fall_time) || $realtime == rise_time))
             sel_ref_faults = sel_ref_faults + 1;
 
 endmodule

@@ -39,6 +39,7 @@ module pavleak_seq (
     logic        start_seen;
     logic        first_bit;
     logic        overflow;
+    logic [1:0]  sel_in_next;    // SEL_IN for the next phi1
 
     wire reset_n = RST_N & ~PD;
 
@@ -66,8 +67,9 @@ module pavleak_seq (
     wire next_feed = (count[4:0] == 5'd31);
 
     // SEQUENCE, FALLING EDGE
-    // DOUT is sampled here, where the bit of this cycle's strobe is stable, and
-    // SEL_IN is set here for the phi1 that follows.
+    // DOUT is sampled here, where the bit of this cycle's strobe is stable. The
+    // code of the next phi1 is chosen here too, but SEL_IN moves on the rising
+    // edge, since phi1 closes a gate delay after this edge.
     always_ff @(negedge gated_clk or negedge reset_n) begin
         if (!reset_n) begin
             state       <= NORMAL;
@@ -77,7 +79,7 @@ module pavleak_seq (
             start_seen  <= 1'b0;
             first_bit   <= 1'b0;
             overflow    <= 1'b0;
-            SEL_IN      <= IN_STRAIGHT;
+            sel_in_next <= IN_STRAIGHT;
         end else begin
             start_seen <= TEST_START;
 
@@ -91,10 +93,10 @@ module pavleak_seq (
                         count       <= '0;
                         if (CHARGE == 3'd0) begin
                             state  <= COUNTING;
-                            SEL_IN <= IN_GROUNDED;
+                            sel_in_next <= IN_GROUNDED;
                         end else begin
                             state  <= CHARGING;
-                            SEL_IN <= POL ? IN_CROSSED : IN_STRAIGHT;
+                            sel_in_next <= POL ? IN_CROSSED : IN_STRAIGHT;
                         end
                     end
                 end
@@ -103,10 +105,10 @@ module pavleak_seq (
                     if (count == last_charge) begin
                         state  <= COUNTING;
                         count  <= '0;
-                        SEL_IN <= IN_GROUNDED;
+                        sel_in_next <= IN_GROUNDED;
                     end else begin
                         count  <= count + 18'd1;
-                        SEL_IN <= next_feed ? (polarity ? IN_CROSSED : IN_STRAIGHT)
+                        sel_in_next <= next_feed ? (polarity ? IN_CROSSED : IN_STRAIGHT)
                                             : IN_GROUNDED;
                     end
                 end
@@ -117,11 +119,11 @@ module pavleak_seq (
                         count     <= 18'd1;
                     end else if (DOUT != first_bit) begin
                         state  <= FINISHED;
-                        SEL_IN <= IN_STRAIGHT;
+                        sel_in_next <= IN_STRAIGHT;
                     end else if (count == 18'd1023) begin
                         state    <= FINISHED;
                         overflow <= 1'b1;
-                        SEL_IN   <= IN_STRAIGHT;
+                        sel_in_next <= IN_STRAIGHT;
                     end else begin
                         count <= count + 18'd1;
                     end
@@ -130,10 +132,20 @@ module pavleak_seq (
         end
     end
 
-    // REFERENCE MUX, RISING EDGE
-    // SEL_REF follows the state half a cycle later, so it moves only while CLK
-    // is high and is stable through the phi2 that uses it.
+    // MUX CODES
+    // Each code moves on the CLK edge that starts the half period of the phase
+    // that uses it. The clock generator opens that phase only after its
+    // non-overlap gap, and the other phase has closed by then.
     always_ff @(posedge gated_clk or negedge reset_n) begin
+        if (!reset_n)
+            SEL_IN <= IN_STRAIGHT;
+        else
+            SEL_IN <= sel_in_next;
+    end
+
+    // SEL_REF follows the state of the cycle before, as it stood before this
+    // edge, so it is stable through the phi2 that uses it.
+    always_ff @(negedge gated_clk or negedge reset_n) begin
         if (!reset_n)
             SEL_REF <= REF_NORMAL;
         else

@@ -61,14 +61,24 @@ module tb_pavleak_seq;
               $sformatf("%s: DONE %b K_OVF %b K %0d, expected all 0", where, done, k_ovf, k));
     endtask
 
-    // A code may only move while its phase is off, and never outside 00 to 10.
+    // A code may move on the CLK edge that starts its phase's half period or inside the other half
+    // period, never on the edge that ends it (the phases close a gate delay after that edge), and
+    // never outside 00 to 10.
+    realtime rise_time = -1.0;
+    realtime fall_time = -1.0;
+
+    always @(posedge clk) rise_time = $realtime;
+    always @(negedge clk) fall_time = $realtime;
+
     always @(sel_in)
         if (rst_n && !pd)
-            check(clk === 1'b0 && sel_in !== 2'b11, $sformatf("SEL_IN moved to %b in phi1", sel_in));
+            check(!((clk === 1'b1 && $realtime != rise_time) || $realtime == fall_time) && sel_in !== 2'b11,
+                  $sformatf("SEL_IN moved to %b in phi1", sel_in));
 
     always @(sel_ref)
         if (rst_n && !pd)
-            check(clk === 1'b1 && sel_ref !== 2'b11, $sformatf("SEL_REF moved to %b in phi2", sel_ref));
+            check(!((clk === 1'b0 && $realtime != fall_time) || $realtime == rise_time) && sel_ref !== 2'b11,
+                  $sformatf("SEL_REF moved to %b in phi2", sel_ref));
 
     // POWER-DOWN WATCH
     // Counts rising edges of the gated clock and register changes once PD has
@@ -139,7 +149,7 @@ module tb_pavleak_seq;
 
         // phase I
         for (integer c = 0; c < charge_cycles; c++) begin
-            @(posedge clk);
+            @(posedge clk) #1;
             if (c == 1) test_start = 1'b0;
             check(sel_in === ((c % 32 == 0) ? feed_code : 2'b10),
                   $sformatf("%s: phase I cycle %0d SEL_IN %b", name, c, sel_in));
@@ -154,7 +164,7 @@ module tb_pavleak_seq;
         charged = 0.0;
         previous = 0.0;
         while (!done && steps < 1100) begin
-            @(posedge clk);
+            @(posedge clk) #1;
             test_start = 1'b0;
             if (steps == 0) begin
                 charged = modulator.y;
@@ -180,9 +190,10 @@ module tb_pavleak_seq;
             check(monotonic, $sformatf("%s: phase II did not discharge %s", name,
                                        polarity ? "upwards" : "downwards"));
 
-        // DONE holds and the muxes return to normal
+        // DONE holds and the muxes return to normal, read in phi2, when each code
+        // holds the value of its next phase
         repeat (5) begin
-            @(posedge clk) #(PERIOD / 10.0);
+            @(negedge clk) #(PERIOD / 10.0);
             check(done === 1'b1 && k == k_seen, $sformatf("%s: DONE or K lost", name));
             check_normal({name, " after DONE"});
         end

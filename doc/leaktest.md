@@ -24,7 +24,7 @@ plus the state offset s = vos A. In phase II the input is grounded and the test 
 | DONE | out | run finished, held until the next TEST_START |
 | FIRST | out | bit 0 of phase II |
 
-Every register runs from CLK through a latch-and-AND clock gate (the kit's sg13g2_lgcp_1 in synthesis) that is closed while PD is high. PD and RST_N reset every register asynchronously, so in power-down the outputs are 00/00 with DONE, K_OVF, K and FIRST at 0, and no flip-flop sees a rising clock edge. The state machine, DOUT sampling and SEL_IN change on the falling edge of CLK. SEL_REF is registered on the rising edge from the state, so it changes only while CLK is high and SEL_IN only while CLK is low. TEST_START is taken on a falling edge in normal mode or after DONE, and ignored during a run. A level held high counts as one start.
+Every register runs from CLK through a latch-and-AND clock gate (the kit's sg13g2_lgcp_1 in synthesis) that is closed while PD is high. PD and RST_N reset every register asynchronously, so in power-down the outputs are 00/00 with DONE, K_OVF, K and FIRST at 0, and no flip-flop sees a rising clock edge. The state machine and DOUT sampling change on the falling edge of CLK. Each mux code moves on the CLK edge that starts the half period of the phase that uses it: SEL_IN on the rising edge, from a code chosen at the falling edge before, and SEL_REF on the falling edge, from the state as it stood before that edge. The clock generator opens each phase a non-overlap gap after that edge and closes the other phase a few ns after it, so neither code moves while its phase is open. TEST_START is taken on a falling edge in normal mode or after DONE, and ignored during a run. A level held high counts as one start.
 
 ## Cycle numbering
 
@@ -35,7 +35,7 @@ Cycle n starts at the rising edge of CLK. The comparator strobes the state y[n] 
 - The charged state is y at the strobe of phase II cycle 0, after the last phase I charge transfer.
 - Phase II cycle j has SEL_IN 10 and SEL_REF 10. Bit j is the strobe at its rising edge, and the sequencer samples it at its falling edge. Bit 0 is stored as FIRST.
 - K is the index j of the first bit that differs from bit 0. The state at bit K has had exactly K discharge steps, those of cycles 0 to K - 1. The phi2 of cycle K still applies one more step, which no count includes.
-- DONE rises at the falling edge of cycle K. SEL_IN returns to 00 for cycle K + 1 and SEL_REF at its rising edge.
+- DONE rises at the falling edge of cycle K. SEL_IN returns to 00 at the rising edge of cycle K + 1 and SEL_REF at its falling edge.
 - If bit 1023 still equals bit 0, K = 1023 with K_OVF and DONE set at the falling edge of cycle 1023. A crossing at exactly bit 1023 gives K = 1023 without K_OVF, which the solver refuses all the same.
 
 A bench that presets the integrator for CHARGE = 0 must write the state after the phi2 of the cycle whose falling edge takes TEST_START, because that cycle is still a normal conversion.
@@ -89,7 +89,7 @@ where d is the DAC mux output times (2 BIT - 1). The offset enters every cycle, 
 | Y0 | 0 | state at time zero, V |
 | SEED | 1 | noise seed |
 
-The model counts every SEL_IN change in phi1 and every SEL_REF change in phi2, and the logic bench requires both counts to be zero.
+The model counts every code change that could reach an open phase (SEL_IN while CLK is high except on the rising edge itself, or on the falling edge; SEL_REF the other way round), and the logic bench requires both counts to be zero. The model samples the input and makes the charge transfer 0.5 ns after the falling edge, once SEL_REF has moved.
 
 ## Commands
 
@@ -124,12 +124,12 @@ The transistor benches run the sequencer through d_cosim with Icarus. The image 
     xseq CLK RST_N PD TEST_START POL CHARGE2 CHARGE1 CHARGE0 DOUT
     + SEL_IN1 SEL_IN0 SEL_REF1 SEL_REF0 DONE K_OVF FIRST VDDD VSS seq_rig
 
-Inputs pass adc bridges with one threshold at VDDD/2. The outputs change 50 ns after the CLK edge that clocks them, so that the clock generator has closed every phase of the half cycle before, and each control output enters the circuit through an sg13g2_buf_1 on VDDD. K is not a pin. It leaves on the internal nodes K9 to K0 at 0 V or 1 V, and a deck reads it as
+Inputs pass adc bridges with one threshold at VDDD/2. The outputs change a flip-flop's clock-to-output after the CLK edge that clocks them (0.14 ns at 1.32 V to 0.36 ns at 1.08 V, from sg13g2_dfrbp_1 in the kit's fast and slow Liberty), with 0.2 ns edges, and each control output enters the circuit through an sg13g2_buf_1 on VDDD. K is not a pin. It leaves on the internal nodes K9 to K0 at 0 V or 1 V, and a deck reads it as
 
     let kcount = (v(xseq.k9) gt 0.5)*512 + (v(xseq.k8) gt 0.5)*256 + ... + (v(xseq.k0) gt 0.5)
     meas tran k find kcount at=TEND
 
-The rig was checked with CLK from a pulse source through 1 kohm and DOUT from a pulse, at tt, slow, slow_cold and fast. With CHARGE = 0 and DOUT falling before the seventh bit it read K = 6, FIRST = 1 and DONE = 1, with SEL_IN1 rising 51 ns after the CLK edge. With PD high from time zero every output read 0.
+The rig was checked with CLK from a pulse source through 1 kohm and DOUT from a pulse, at tt, slow, slow_cold and fast. With CHARGE = 0 and DOUT falling before the seventh bit it read K = 6, FIRST = 1 and DONE = 1. With PD high from time zero every output read 0. After the change to a flip-flop's delay, a deck with the rig alone (tt models, DOUT held high, TEST_START with CHARGE = 0) gave SEL_IN1 at the buffer's output rising 0.59 ns after the CLK edge at VDDD 1.08 V and 0.50 ns at 1.32 V, and SEL_REF1 the same after the falling edge half a period later.
 
 ## Count on transistors
 
