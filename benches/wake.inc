@@ -3,7 +3,8 @@
 .param tedge={2*tclk+edge*tclk/2+(1-edge)*tclk}
 .csparam trelease={tedge+5n}
 .csparam twindow={twindow}
-.csparam tstop={tedge+5n+twindow}
+.csparam tstep={tedge+5n+twindow}
+.csparam tstop={tedge+5n+twindow+3*tclk}
 .csparam half={vddd/2}
 .csparam halfa={vdd/2}
 .csparam tclkv={tclk}
@@ -17,11 +18,18 @@ rsi0 sel_in0 0 1k
 rsr1 sel_ref1 0 1k
 rsr0 sel_ref0 0 1k
 
+* The run lasts the window, in which the decisions are judged, and three more periods, in which the PMU's
+* current is 1 % higher: the line voltages move by each line's 1 % window at this corner (below). Fast mode
+* simulates 11.5 to 12 periods of 1 us, 2.5 to 3 of them in PD; slow mode the same number of 8 us periods.
 .control
 set num_threads=1
 save v(xdut.outp) v(xdut.outn) v(vcm) v(ibias) v(xdut.vbcm) v(xdut.vcn) v(xdut.vcp) v(xdut.itrim)
 + v(xdut.strobe) v(xdut.xcore.xcmfb.pre)
+stop when time > $&tstep
 tran 10n $&tstop
+delete all
+alter ipmuref dc = 1.01u
+resume
 
 * LEVELS AT EACH DECISION
 let vocm = (v(xdut.outp)+v(xdut.outn))/2 - v(vcm)
@@ -61,19 +69,54 @@ while n < decisions
   let n = n + 1
 end
 
+* 1 % WINDOWS AT THIS CORNER
+* Every line's current follows the PMU's, so the move of each gate line under the 1 % step is the gate
+* voltage of 1 % of its current, 0.01/(gm/ID) at this corner and operating point. Each line is read
+* 20 ns before the first strobe at least 1.5 periods after the step, and before the step at the last
+* judged decision.
+let last = decisions - 1
+let t_last = t_decision[last]
+let periods = ceil((tstep + 1.5*tclkv + 20n - t_last)/tclkv)
+let t_after = t_last + periods*tclkv - 20n
+if t_after + 20n gt tstop
+  echo "wake: no strobe 1.5 periods after the 1 % step"
+  quit 1
+end
+meas tran nb_after find v(ibias) at=$&t_after
+meas tran itrim_after find v(xdut.itrim) at=$&t_after
+meas tran vcn_after find v(xdut.vcn) at=$&t_after
+meas tran vcp_after find v(xdut.vcp) at=$&t_after
+meas tran vbcm_after find v(xdut.vbcm) at=$&t_after
+let window_nb = abs(nb_after - nb_at[last])
+let window_itrim = abs(itrim_after - itrim_at[last])
+let window_vcn = abs(vcn_after - vcn_at[last])
+let window_vcp = abs(vcp_after - vcp_at[last])
+let window_vbcm = abs(vbcm_after - vbcm_at[last])
+let window_nb_mv = window_nb*1e3
+let window_itrim_mv = window_itrim*1e3
+let window_vcn_mv = window_vcn*1e3
+let window_vcp_mv = window_vcp*1e3
+let window_vbcm_mv = window_vbcm*1e3
+print window_nb_mv window_itrim_mv window_vcn_mv window_vcp_mv window_vbcm_mv
+
+* FINAL VALUES
+* The last judged decision stands for each line's final value only if the one before it agrees within a
+* tenth of the line's window; otherwise the window is too short to judge, and the run fails after its
+* decision table.
+let settled = (abs(nb_at[last]-nb_at[last-1]) lt window_nb/10) and (abs(itrim_at[last]-itrim_at[last-1]) lt window_itrim/10)
+let settled = settled and (abs(vcn_at[last]-vcn_at[last-1]) lt window_vcn/10)
+let settled = settled and (abs(vcp_at[last]-vcp_at[last-1]) lt window_vcp/10)
+let settled = settled and (abs(vbcm_at[last]-vbcm_at[last-1]) lt window_vbcm/10)
 * FIRST VALID DECISION
 * Valid from the first decision on which every later one also has the preset off, the common mode within
-* 10 mV of VCM and every bias line within 1 % of its current at the last decision. 1 % of a current is
-* 0.01/(gm/ID) on its gate: 0.45 mV on the mirror gate (gm/ID 22), 0.33 mV on ITRIM (weak inversion,
-* gm/ID 30), 0.77 mV on VCN (13), 1.05 mV on VCP (9.5) and 0.5 mV on VBCM (20).
-let last = decisions - 1
+* 10 mV of VCM and every bias line within its 1 % window of its final value.
 let first_valid = decisions
 let n = last
 while n >= 0
   let good = (pre_at[n] lt halfa) and (abs(cm_at[n]) lt 10m)
-  let good = good and (abs(nb_at[n]-nb_at[last]) lt 0.45m) and (abs(itrim_at[n]-itrim_at[last]) lt 0.33m)
-  let good = good and (abs(vcn_at[n]-vcn_at[last]) lt 0.77m) and (abs(vcp_at[n]-vcp_at[last]) lt 1.05m)
-  let good = good and (abs(vbcm_at[n]-vbcm_at[last]) lt 0.5m)
+  let good = good and (abs(nb_at[n]-nb_at[last]) lt window_nb) and (abs(itrim_at[n]-itrim_at[last]) lt window_itrim)
+  let good = good and (abs(vcn_at[n]-vcn_at[last]) lt window_vcn) and (abs(vcp_at[n]-vcp_at[last]) lt window_vcp)
+  let good = good and (abs(vbcm_at[n]-vbcm_at[last]) lt window_vbcm)
   if good
     let first_valid = n
   else
@@ -97,6 +140,11 @@ while n < decisions
   let vbcm_mv = (vbcm_at[n]-vbcm_at[last])*1e3
   echo "$&n  $&t_us  $&pre_on  $&cm_mv  $&nb_mv  $&itrim_mv  $&vcn_mv  $&vcp_mv  $&vbcm_mv"
   let n = n + 1
+end
+
+if settled eq 0
+  echo "wake: a bias line moved by more than a tenth of its window between the last two decisions"
+  quit 1
 end
 
 * FIGURES
