@@ -13,25 +13,28 @@ vpmu pmu 0 {vdd}
 vnext vdd_next 0 {vddd}
 
 * BIAS CURRENT
-* The PMU's 1 uA comes from a PMOS mirror on its own supply, so the pin rises to that supply when the IP
-* draws nothing. vpin carries the pin current alone, apart from the mirror's reference.
-ipmuref pmuref 0 dc 1u
-xpmud pmuref pmuref pmu pmu sg13_lv_pmos w=4u l=8u ng=1 as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ long for a flat output current
-xpmuo pmuout pmug pmu pmu sg13_lv_pmos w=4u l=8u ng=1 as=1.3600p ad=1.3600p ps=8.680u pd=8.680u $ same as its diode
-* The PMU filters its mirror's gate line. Without a filter the gate node, with only the two gates on it,
-* stopped ngspice at release (timestep too small at pmuref) in the trim and count benches.
-xpmuf pmuref pmu cparasitic c=1p $ gate filter on the PMU side
-* The PMU buffers the gate line to its output device, so the output's drain steps do not reach the diode.
-* With the output's gate on the diode's node, directly or through 1 kohm, ngspice stopped at pmuref (timestep
-* too small) in kcount's leak run at slow, a trim run at slow_cold and mean128 at split supplies.
-epmug pmug 0 pmuref 0 1 $ gate line buffer on the PMU side
-* With the buffer, ngspice still stopped at pmuout, the output's drain, in two runs of the CI run of 008b0c7
-* (signoff/pending: kcount, offset_trimmed); a capacitor there costs wake time, see the failure note.
-vpin pmuout pin_pmu 0
-* The pad and its ESD resistor sit between the PMU's mirror and the pin. With the pin node a bare capacitor,
-* ngspice stopped at pmuref (timestep too small) in 2 of 32 trim runs when the tail switched on.
-rpin pin_pmu ibias 200 $ pad and ESD series resistance
-xpinwire ibias 0 cparasitic c=1.5p $ pin, pad and route on the PMU side
+* The PMU's 1 uA, modelled by its output law rather than by its transistors: the current falls smoothly to
+* zero as the pin comes within a few tenths of a volt of the PMU's supply (tanh, 0.1 V, so 1 % low at 0.26 V
+* from the supply, about where a long-channel PMOS mirror leaves saturation), and it follows the reference
+* ipmuref at once (the wake bench steps it by 1 %). In power-down the IP draws nothing, so the pin rises to
+* the supply. vpin, on the PMU's supply side of the output, carries the PMU's output current.
+*
+* No loop of capacitors and voltage sources: the ammeter sat between the PMU's output and the pin, and each
+* side carried capacitance (the mirror's drain junctions to its supply, then pad capacitance), so the
+* charge between them was set by an ideal source. Such a loop stopped ngspice with a timestep too small at
+* the PMU's output again and again (the PMU gate-line failure note), at last with this output law in place of
+* the mirror, under gear with trtol 14 (trim at tt, sample 2, 7.0 us into the run).
+ipmuref 0 pmuref dc 1u
+rpmuref pmuref 0 1meg $ 1 V for 1 uA: the scale of the output law
+vpin pmu pmuo 0
+bpmu pmuo ibias i = 1e-6 * v(pmuref) * tanh((v(pmu) - v(ibias)) / 0.1)
+
+* The pin's net carries 1.5 pF: 0.5 pF of the PMU's output, pad and route on its side and 1 pF of pin and
+* route on the IP's side. In PD the pin rises to the PMU's compliance and only the IP's mirror diode discharges
+* it at release, so the wake time depends on this total. The few hundred ohm of pad and ESD resistance are
+* left out: at 1 uA they drop a fraction of a millivolt.
+xpmuow ibias 0 cparasitic c=0.5p $ PMU output, pad and route
+xpinwire ibias 0 cparasitic c=1p $ pin and route on the IP side
 
 * REFERENCES AND INPUT
 vvcm vcm_s 0 0.55

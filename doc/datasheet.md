@@ -29,8 +29,12 @@ and drivers as schematics, unless it says that it comes from the model or from s
 | SEL_REF1, SEL_REF0 | in | VDDD | DAC mux in phi2: 00 VREFP/VREFN signed by BIT, 01 VCM, 10 INP/INN signed by BIT |
 | DOUT | out | VDDD | modulator bit, valid from the strobe at the start of phi1 to the next strobe |
 
-SEL_IN changes only while CLK is low and SEL_REF only while CLK is high. The sequencer (rtl/pavleak_seq.sv)
-drives both in the leakage test, and its ports and cycle numbering are in the leakage test note.
+A code may move on the CLK edge that starts the half period of the phase that uses it (SEL_IN on the rising
+edge, SEL_REF on the falling one) or inside the other half period, but not within 10 ns after the edge that
+ends that half period: the clock generator opens each phase at least a non-overlap gap (3 ns) after its CLK
+edge and closes it a few ns after the opposite edge. The sequencer (rtl/pavleak_seq.sv) drives both in the
+leakage test, each from a flip-flop on the edge that starts its phase's half period, and its ports and cycle
+numbering are in the leakage test note.
 
 ## Operation
 
@@ -42,13 +46,31 @@ output and the right plate joins the virtual ground, which gives y[n+1] = p y[n]
 **Power-down and start.** In PD the integrator is reset, both plates of each Cs and the refresh caps sit at
 their working levels, the OTA's folding nodes at VDDA, and the CMFB is preset with the outputs at VCM. The IP
 draws no current from IBIAS in PD: nothing shunts the pin, which rises to the PMU source's compliance, so the
-PMU may leave its source on. It must deliver its 1 uA again from the moment PD falls, and VCM must be up in PD,
-since the CMFB preset and the replica take their level from it. After PD falls, the CMFB
+PMU may leave its source on (its other terms are in the table below). After PD falls, the CMFB
 preset holds for 0.37 us (ff 1.32 V -40 C) to 0.75 us (ss 1.08 V -40 C); the phases start at the first CLK rise that follows a CLK
 low with the preset off, always with a whole phi1, and the first decision is taken there. A release on a
 falling edge thus gives the first decision 0.5 or 1.5 us later, a release on a rising edge 1.0 us later. The
 sequencer counts CLK from the release, so by this rule (not simulated with the sequencer) a leakage test
 should start two or more cycles after PD falls, or its first charging cycle finds the phases still stopped.
+
+**What the IP needs from the PMU.** The bias benches feed IBIAS from a model of the PMU's output on its own
+supply: 1 uA that falls smoothly to zero within a few tenths of a volt of that supply (the rig in
+benches/rig.inc), and the wake figures hold for a PMU that meets the same terms.
+
+| Item | Requirement | Why |
+|---|---|---|
+| Current | 1 uA sourced into IBIAS, within 1 % 0.1 us after PD falls | the bias lines follow it |
+| Compliance | up to the PMU's supply; in PD the IP draws nothing and the pin rises there | the IP has no shunt on the pin in PD |
+| Capacitance on the IBIAS net outside the IP | at most 1.5 pF, PMU output, pad and route together | see below |
+| VCM | up in PD | the CMFB preset and the replica take their level from it |
+
+At release the IP's mirror diode discharges the pin from the PMU's compliance to its working level (0.25 V at
+tt) within 50 ns and then settles with the net's capacitance over the diode's gm, a time constant of 0.12 us
+with 1.5 pF. With 1 pF more (2.5 pF) the mirror gate stood 4.2 mV instead of 1.1 mV above its final level
+when the CMFB preset ended, the common mode was 13.8 mV off VCM at the decision 1.5 us after a release on a
+falling edge, and the first valid decision moved from 1.5 to 2.5 us (wake at tt, the failure note on the
+rig's PMU node; run with a PMOS mirror as the PMU's output, which the rig no longer uses, see that note). The rig
+carries 0.5 pF of the PMU's output and 1 pF of the IP's side on the one net.
 
 The leakage test uses the same capacitors, OTA and comparator. The tester trims the offset first, runs phase I
 and phase II at both polarities with a 1.2 mV test level, and hands the counts to the solver

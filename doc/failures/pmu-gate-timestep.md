@@ -36,3 +36,36 @@
   the difference between the IP's draw and the PMU's 1 uA, about 1 us a picofarad a volt at 1 uA (not probed
   in the waveform). Not kept, and the stop at pmuout is not mended yet; what
   the PMU's pin capacitance does to the wake time belongs in the datasheet's PMU requirements.
+- Probed (wake at tt, edge 0, copies of the run deck with the pin's waveforms written out): in PD the pin
+  stands at the PMU's 1.2 V. At release the IP's mirror diode discharges it to 0.36 V within 50 ns and then
+  approaches its final 0.2509 V with a time constant of the net's capacitance over the diode's gm (gm/ID 22
+  at 1 uA). That tail is 0.12 us with the rig's 1.5 pF and 0.16 us with 1 pF more, which puts the mirror gate
+  1.1 and 4.2 mV above its final level 0.5 us after release, against a window of 0.45 mV. The bias line
+  itself is inside its window by the decision at 1.5 us in both cases. What moved is the common mode: the
+  CMFB preset ends while the bias currents are still high by several percent, and the switched-capacitor loop
+  then takes the error out a refresh at a time, 13.8, 8.8, 6.4 and 3.3 mV at the decisions from 1.5 us on
+  with the extra 1 pF against 5.1, 2.4, 2.3 and 0.9 mV without it. 13.8 mV is over the 10 mV of a valid
+  decision, which costs the cycle.
+- Fix: the pin's 1.5 pF is split, 0.5 pF on the PMU's output and 1 pF on the IP's side, and the buffered
+  gate line drives the output device through 10 kohm with 100 fF of line. The 200 ohm of pad and ESD
+  resistance first stayed between the two capacitors, and mean128 at tt under the trapezoidal rule (an
+  A/B of the integration method) then stopped at pmuout 11.0 us into the run: the resistor and the 0.5 pF
+  made a 0.1 ns mode, which the trapezoidal rule does not damp. A copy of that deck without the resistor ran
+  past the stop, so the resistor is left out; at 1 uA it drops 0.2 mV. No PMU node then holds only a drain or only gates, and the total that the wake depends on is
+  unchanged. The stopped trim deck (tt sample 8, 11.0 us into the run with the old rig, reproduced once more
+  from a copy of the run deck) ran through with the new lines (residual 1.79 uV at code 246), and wake at tt
+  gave 1.5155 and 2.0155 us as before. The PMU's requirements (compliance, net capacitance and its response
+  at release) are in the datasheet.
+- Seen again with the split pin and no resistor, in an A/B of the integration settings (gear, reltol 1e-4,
+  trtol 14): mean128 at tt (+0.5 FS) stopped 26.0 us into the run with a timestep too small at pmuout, and
+  after the mirror was replaced by a behavioural output (below) trim at tt sample 2 stopped 7.0 us in at
+  pmuout all the same. So the devices were not the cause.
+- Cause: the ammeter vpin, an ideal 0 V source, joined two nets that each carried capacitance to a fixed
+  level: the PMU's output (the mirror's drain junctions and overlap to its supply, later the 0.5 pF) and the
+  pin (1 to 1.5 pF to ground). A loop of capacitors and an ideal voltage source leaves the split of charge
+  between them to the source, and the integration method struggles with it. Every stop of this note sat on a
+  node of that loop or on the mirror's gate, which the drain steps coupled into.
+- Fix: the PMU is modelled by its output law, 1 uA times tanh of its headroom over 0.1 V (compliance to its
+  supply, current at once on the reference), and the ammeter moved to the supply side of that output, where
+  no capacitance sits. Pin, pad and PMU output capacitance (1.5 pF) are one net. The figures of that rig are
+  in the CI run named in the README.
