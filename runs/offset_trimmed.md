@@ -70,3 +70,28 @@ measured at every corner yet. tt and slow have not been run with the shunt. Ever
 - fast sample 6 read code 231 at +28.27 uV in window 1, just after the step from code 256, and at -18.81 uV in
   window 4: the first window after a large code change reads the trim current while it still settles (the
   trim_wake row's gate lines). The residual is taken from windows 2 to 4, the final code and its neighbours.
+
+## Run 6, windows from a state near zero, and window 0 forced far from mid code
+
+- Date: 2026-12-25, working tree after commit f7b2537 (the trim search with a settle cycle and a return cycle
+  before each window, windows of one transfer after the first, the rig's PMU as its output law).
+- Commands: `signoff sim signoff/pavleak.toml trim --corner slow --samples 2 -j 2` (window 0 at code 256) and
+  the same with `--at code=60` (window 0 at code 60, 196 codes and about 12 mV below mid code).
+- Each window's offset, per code, in uV; "start" is the state the window started from.
+
+| Sample | Window 0 at | Windows (code: offset, start) | Best code, residual |
+|---|---|---|---|
+| 1 | 256 | 256: 386.50; 245: -227.45; 249: 0.1106 (start 4.3); 248: -70.05 (-14.9); 250: 59.517 (18.2) | 249, 0.1106 |
+| 1 | 60 | 60: -11695.2; 394: 8867.8; 250: 59.484 (start 76.2); 249: 0.0943 (2.1); 251: 129.71 (9.2) | 249, 0.0943 |
+| 2 | 256 | 256: -1156.7; 289: 904.46; 275: 29.719 (start 1.2); 274: -38.289 (-4.6); 276: 91.39 (8.4) | 275, 29.719 |
+| 2 | 60 | 60: -13080.5; 434: 9850.4; 273: -95.28 (start -53.0); 272: -163.34 (-8.9); 274: -38.329 (1.6) | 274, 38.329 |
+
+- The reading of a code does not move with the search's history: codes read in both runs agree within 0.04 uV
+  (sample 1: 249 by 0.016 uV, 250 by 0.033 uV; sample 2: 274 by 0.040 uV), after window 0 sat 12 to 13 mV a
+  cycle from zero.
+- The search itself does: from code 60 the secant over 60 and 434 (the trim is not linear over that span)
+  lands two codes below sample 2's best, and the neighbours then leave code 275 out, so that run reads 38.33 uV
+  where the search from mid code reads 29.72 uV. The tester starts at mid code as the bench does; a start far
+  from it would need a second secant step, which the bench does not have.
+- Slow sample 2 from mid code reads 29.72 uV, within the row by 0.28 uV: its codes either side step by 68.0
+  and 61.7 uV, the trim_step row's problem (runs/trim_step.md).
