@@ -12,7 +12,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.run import run_test  # noqa: E402
+from model.run import ModelError, run_test  # noqa: E402
 
 TEST_LEVEL = 1.2e-3
 CYCLE_CAP = 320
@@ -26,22 +26,36 @@ VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 INCLUDE = re.compile(r"^\.inc(?:lude)?\s+(['\"]?)(\S+?)\1\s*$", re.IGNORECASE)
 WRAPPER_CELLS = ("pavleak.spice", "pavleak_core.spice")
 
-# Leak runs charge to +-LEAK_START in LEAK_CHARGE cycles, then leak with the input grounded.
-LEAK_START = 0.15
-LEAK_CHARGE = 5
-LEAK_SAMPLES = 25
-
 # A state is read at the end of phi2, this long before the CLK edge that starts the cycle, as the trim bench
 # reads it. The outputs dip with the start of phi1, when the CMFB's refresh caps, which hold no differential
 # charge, join them: at the strobe the difference reads 0.878 of the settled state (a count run at fast)
 # while the OTA restores it, and a read there lands on a slope that moves with the solver's steps.
 SETTLED = 20e-9
 
-# Threshold tracking in normal mode, as (cycles, VREFP - VCM) from the release edge.
-TRACKING = ((7, 1.0e-3), (5, 0.25e-3), (7, 0.05e-3))
-TRACKING_SKIP = 2
 CHARGE_CYCLES = 4
 LINEAR_RANGE = 0.4
+
+# LEAK AND COMPARATOR DECK
+# Ci is charged to +-LEAK_STATE in LEAK_CHARGE cycles and then leaks for LEAK_CYCLES with the input and
+# the feedback grounded. The state lies above every charged state seen so far (135 mV at fast), so the
+# chord from the trim's offset at zero to it spans the whole discharge.
+LEAK_STATE = 0.2
+LEAK_CHARGE = 2
+LEAK_CYCLES = 5
+LEAK_SKIP = 1  # the step after the last charge still carries its settling
+SEARCH_SPAN = 16e-3  # comparator inputs searched over +-SEARCH_SPAN, about 5 sigma of the pair
+SEARCH_STROBES = LEAK_CHARGE + LEAK_CYCLES + 1
+BIT_READ = 0.4e-6  # after the CLK edge, with the strobe high and DOUT settled
+SEARCH_MOVE = 0.75e-6  # after the CLK edge, in phi2, while the comparator is reset
+
+# The transfer gain on transistors may differ from Cs/Ci by this fraction. At the longest count (113 at
+# fast) it moves the model's count by about two of the row's three counts, and the 12 % of a state read
+# on the dip at the strobe lies far outside it.
+GAIN_TOLERANCE = 0.02
+
+# cmim_core's sidewall capacitance per metre of perimeter, from the kit's capacitor models
+CMIM_SIDEWALL = 40e-18
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class BenchError(RuntimeError):
@@ -109,19 +123,16 @@ def input_lines(changes):
             "vinn": f"vinn inn_s 0 {pwl(half_down, VCM)}"}
 
 
-def reference_lines(changes):
-    """vvrefp and vvrefn for VREFP - VCM moving at the given (time, volts)."""
-    return {"vvrefp": f"vvrefp vrefp_s 0 {pwl([(t, VCM + v) for t, v in changes], VCM)}",
-            "vvrefn": f"vvrefn vrefn_s 0 {pwl([(t, VCM - v) for t, v in changes], VCM)}"}
-
-
 def state_time(cycle):
     """Where the state that a cycle's strobe decides on is read: settled, at the end of the phi2 before."""
     return edge(cycle) - SETTLED
 
 
 def strobe_loop(first, last, with_bit=False):
-    """Control lines printing each cycle's state, read before its strobe, and the bit if asked."""
+    """Control lines printing each cycle's state, read before its strobe, and the bit if asked.
+
+    last may be a number or the name of a vector that the deck has set.
+    """
     lines = [f"let c = {first}",
              f"while c <= {last}",
              f"  let t_from = {RELEASE - TCLK / 5:.9e} + c * {TCLK:.9e}",
@@ -140,48 +151,291 @@ def strobe_loop(first, last, with_bit=False):
     return "\n".join(lines)
 
 
-# LEAK
+def logical_lines(text):
+    """SPICE lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
 
-def leak_body(code, sign):
-    """Out of power-down, charge Ci through the straight input, then let it leak with the input grounded."""
-    step = sign * LEAK_START / LEAK_CHARGE
+
+def tokens(line):
+    """The fields of a SPICE line without its $ comment."""
+    return line.split(" $ ")[0].split("$")[0].split() if line.strip() else []
+
+
+# CAPACITOR RATIO
+
+def si(text):
+    """A SPICE number with its scale suffix."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?\w*", text.strip(), re.IGNORECASE)
+    if not match:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * (SI[match[2].lower()] if match[2] else 1.0)
+
+
+def cap_density(header):
+    """cap_carea of the capacitor section that the header loads, in F/m2."""
+    for line in header.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0].lower() == ".lib" and fields[1].strip("'\"").endswith("cornerCAP.lib"):
+            library, section = Path(fields[1].strip("'\"")), fields[2]
+            break
+    else:
+        raise BenchError("the header loads no section of cornerCAP.lib")
+    if not library.exists():
+        raise BenchError(f"the header's capacitor library {library} does not exist")
+    inside = False
+    for line in library.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".lib":
+            inside = fields[1].lower() == section.lower()
+        elif fields and fields[0].lower() == ".endl":
+            inside = False
+        elif inside:
+            match = re.fullmatch(r"\.param\s+cap_carea\s*=\s*(\S+)", line.strip(), re.IGNORECASE)
+            if match:
+                factors = match[1].strip("'{}").split("*")
+                try:
+                    return float(numpy.prod([float(factor) for factor in factors]))
+                except ValueError:
+                    raise BenchError(f"cap_carea = {match[1]} in {section} is not a product of numbers") from None
+    raise BenchError(f"section {section} of {library} sets no cap_carea")
+
+
+def capacitor_ratio(netlist, density):
+    """Cs/Ci of pavleak_sc in a netlist: its cap_cmim units plus any capacitance between the same two nets.
+
+    Ci units join XP or XN to OUTP or OUTN, Cs units join two nets inside the cell, and a dummy has both
+    plates on one net.
+    """
+    lines = logical_lines(netlist)
+    starts = [i for i, line in enumerate(lines) if tokens(line)[:2] and [field.lower() for field in tokens(line)[:2]]
+              == [".subckt", "pavleak_sc"]]
+    if len(starts) != 1:
+        raise BenchError(f"the netlist holds {len(starts)} definitions of pavleak_sc")
+    ports = {field.lower() for field in tokens(lines[starts[0]])[2:]}
+    if not {"xp", "xn", "outp", "outn"} <= ports:
+        raise BenchError("pavleak_sc has no ports XP, XN, OUTP and OUTN")
+
+    units, couplings, dummies = {}, {}, 0
+    for line in lines[starts[0] + 1:]:
+        fields = tokens(line)
+        if not fields:
+            continue
+        if fields[0].lower() == ".ends":
+            break
+        lower = [field.lower() for field in fields]
+        if fields[0][0] in "xX" and "cap_cmim" in lower:
+            nets = lower[1:lower.index("cap_cmim")]
+            sizes = dict(field.split("=", 1) for field in lower[lower.index("cap_cmim") + 1:] if "=" in field)
+            if len(nets) != 2 or "l" not in sizes or "w" not in sizes:
+                raise BenchError(f"cap_cmim instance {fields[0]} has no two plates, l and w")
+            if nets[0] == nets[1]:
+                dummies += 1
+                continue
+            length, width = si(sizes["l"]) * 1e6, si(sizes["w"]) * 1e6
+            unit = density * length * width + CMIM_SIDEWALL * 2 * (length + width)
+            units.setdefault(frozenset(nets), []).append(unit)
+        elif fields[0][0] in "cC" and len(fields) >= 4:
+            pair = frozenset(lower[1:3])
+            couplings[pair] = couplings.get(pair, 0.0) + si(fields[3])
+
+    integrating = {pair for pair in units if len(pair & {"xp", "xn"}) == 1 and len(pair & {"outp", "outn"}) == 1}
+    sampling = {pair for pair in units if not pair & ports}
+    strange = set(units) - integrating - sampling
+    if strange:
+        raise BenchError(f"cap_cmim units between {sorted(sorted(pair) for pair in strange)} are neither Cs nor Ci")
+    if len(integrating) != 2 or len(sampling) != 2:
+        raise BenchError(f"pavleak_sc has {len(sampling)} Cs and {len(integrating)} Ci, not two of each")
+    counts = {len(units[pair]) for pair in units}
+    if len(counts) != 1:
+        raise BenchError(f"Cs and Ci have unequal numbers of units: {sorted(len(units[pair]) for pair in units)}")
+
+    def total(pairs):
+        return sum(sum(units[pair]) + couplings.get(pair, 0.0) for pair in pairs)
+
+    return {"ratio": total(sampling) / total(integrating), "cs": total(sampling) / 2, "ci": total(integrating) / 2,
+            "units": counts.pop(), "dummies": dummies}
+
+
+# LEAK AND COMPARATOR
+
+def probe_cell(text):
+    """pavleak as pavleak_probe, with the comparator's inputs on two ports of their own, CMPP and CMPN.
+
+    Every instance keeps its place, so every device draws the same mismatch as in the modulator.
+    """
+    lines = logical_lines(text)
+    heads = [i for i, line in enumerate(lines) if [f.lower() for f in tokens(line)[:2]] == [".subckt", "pavleak"]]
+    comparators = [i for i, line in enumerate(lines) if tokens(line)[:1] and tokens(line)[0].lower() == "xcomp"]
+    ends = [i for i, line in enumerate(lines) if [f.lower() for f in tokens(line)[:2]] == [".ends", "pavleak"]]
+    if len(heads) != 1 or len(comparators) != 1 or len(ends) != 1:
+        raise BenchError("cells/pavleak.spice no longer has one pavleak with one xcomp")
+    fields = tokens(lines[comparators[0]])
+    if [field.lower() for field in fields[1:3]] != ["outp", "outn"]:
+        raise BenchError(f"xcomp's inputs are {fields[1:3]}, not OUTP and OUTN")
+    lines[heads[0]] = " ".join([".subckt pavleak_probe"] + tokens(lines[heads[0]])[2:] + ["CMPP", "CMPN"])
+    lines[comparators[0]] = " ".join([fields[0], "CMPP", "CMPN"] + fields[3:])
+    lines[ends[0]] = ".ends pavleak_probe"
+    return "\n".join(lines)
+
+
+def probe_rig(text):
+    """The rig with its pavleak instance replaced by pavleak_probe on the nets cmpp and cmpn."""
+    lines = logical_lines(text)
+    found = [i for i, line in enumerate(lines) if tokens(line)[:1] == ["xdut"] and tokens(line)[-1] == "pavleak"]
+    if len(found) != 1:
+        raise BenchError("benches/rig.inc has no single xdut instance of pavleak")
+    lines[found[0]] = " ".join(tokens(lines[found[0]])[:-1] + ["cmpp", "cmpn", "pavleak_probe"])
+    return "\n".join(lines)
+
+
+def block_body(code, sign):
+    """Leak transient of the core and a search for the comparator's threshold, in one run of the modulator.
+
+    Out of power-down the core charges Ci through the straight input and then leaks with the input and
+    the feedback grounded. The comparator decides on its own inputs, searched by halves at each strobe.
+    """
+    step = sign * LEAK_STATE / LEAK_CHARGE
     stop = switch_time(LEAK_CHARGE)
-    sources = rig(input_lines([(switch_time(0), step), (stop, 0.0)]))
-    selects = "\n".join([
-        f"vsi1 si1_s 0 pwl(0 0 {stop:.9e} 0 {stop + 2e-9:.9e} {{vddd}})",
-        "rsi1 si1_s sel_in1 1k",
-        "rsi0 sel_in0 0 1k",
-        "rsr1 sel_ref1 0 1k",
-        "vsr0 sr0_s 0 {vddd}",
-        "rsr0 sr0_s sel_ref0 1k",
-    ])
+    sources = probe_rig(rig(input_lines([(switch_time(0), step), (stop, 0.0)])))
+    last = LEAK_CHARGE + LEAK_CYCLES
     return f"""
 .param tclk=1u thigh=0.5u tedge={PD_RELEASE} pdinit=1 vin=0 refhalf=0 speed=1 code={code}
+{probe_cell((ROOT / "cells" / "pavleak.spice").read_text())}
 {sources}
 
 * SELECTS
 * SEL_IN goes from straight to grounded in the low phase after the last charging cycle, SEL_REF stays grounded.
-{selects}
+vsi1 si1_s 0 pwl(0 0 {stop:.9e} 0 {stop + 2e-9:.9e} {{vddd}})
+rsi1 si1_s sel_in1 1k
+rsi0 sel_in0 0 1k
+rsr1 sel_ref1 0 1k
+vsr0 sr0_s 0 {{vddd}}
+rsr0 sr0_s sel_ref0 1k
+
+* COMPARATOR INPUTS
+* Each input carries 1 pF, about what Ci and the CMFB's sense cap put on an OTA output, so that a level set
+* between strobes reaches the comparator with a 1 ns edge.
+vcmpp cmpp_s 0 {VCM}
+rcmpp cmpp_s cmpp 1k
+xcmppw cmpp 0 cparasitic c=1p
+vcmpn cmpn_s 0 {VCM}
+rcmpn cmpn_s cmpn 1k
+xcmpnw cmpn 0 cparasitic c=1p
 .csparam half={{vddd/2}}
 
 .control
 set num_threads=1
-save v(xdut.outp) v(xdut.outn) v(xdut.strobe)
-tran 10n {edge(LEAK_CHARGE + LEAK_SAMPLES) + 0.1e-6:.9e}
+save v(xdut.outp) v(xdut.outn) v(dout)
+setplot const
+let lo = {-SEARCH_SPAN}
+let hi = {SEARCH_SPAN}
+let level = 0
+let v_plus = 0
+let v_minus = 0
+let n = 0
+let search_bit = 0
+let t_at = 0
+let t_stop = {edge(0) + SEARCH_MOVE:.9e}
+stop when time > $&t_stop
+tran 10n {edge(SEARCH_STROBES - 1) + BIT_READ + 50e-9:.9e}
+
+* COMPARATOR SEARCH
+* Each strobe halves the interval that holds the threshold. The next level is set in phi2, after the bit
+* has been read, and the last strobe runs to the end of the transient.
+while n < {SEARCH_STROBES}
+  delete all
+  setplot tran1
+  let t_at = {edge(0) + BIT_READ:.9e} + n * {TCLK:.9e}
+  meas tran dout_m find v(dout) at=$&t_at
+  setplot const
+  let search_bit = tran1.dout_m gt $&half
+  let search_level = level
+  echo "search = $&n"
+  print search_level search_bit
+  if search_bit > 0.5
+    let hi = level
+  else
+    let lo = level
+  end
+  let n = n + 1
+  if n < {SEARCH_STROBES}
+    let level = (lo + hi) / 2
+    let v_plus = {VCM} + level / 2
+    let v_minus = {VCM} - level / 2
+    alter vcmpp dc = $&v_plus
+    alter vcmpn dc = $&v_minus
+    if n < {SEARCH_STROBES - 1}
+      let t_stop = {edge(0) + SEARCH_MOVE:.9e} + n * {TCLK:.9e}
+      stop when time > $&t_stop
+    end
+    resume
+  end
+end
+
+* LEAK STATES
+setplot tran1
 let y = v(xdut.outp) - v(xdut.outn)
-{strobe_loop(LEAK_CHARGE, LEAK_CHARGE + LEAK_SAMPLES - 1)}
+let c = {LEAK_CHARGE}
+while c <= {last}
+  let t_state = {state_time(0):.9e} + c * {TCLK:.9e}
+  meas tran y_at find y at=$&t_state
+  let leak_state = y_at
+  echo "leak = $&c"
+  print leak_state
+  let c = c + 1
+end
 .endc
 """
 
 
-def fit_leak(pairs):
-    """p and the input-referred offset from y[n+1] = p y[n] + vos, fitted over every sampled pair."""
-    before = numpy.concatenate([numpy.asarray(run[:-1]) for run in pairs])
-    after = numpy.concatenate([numpy.asarray(run[1:]) for run in pairs])
-    if before.size < 3 or numpy.ptp(before) <= 0:
-        raise BenchError("the leak runs give too few distinct states to fit")
-    slope, intercept = numpy.polyfit(before, after, 1)
-    return float(slope), float(intercept)
+def fit_leak(states, drift, sign):
+    """p from the leak steps y[n+1] = p y[n] + drift, with drift the trim's offset per cycle."""
+    if len(states) < LEAK_SKIP + 3:
+        raise BenchError(f"the leak run gave {len(states)} states, too few to fit p")
+    if any(not sign * state > LEAK_STATE / 2 for state in states):
+        raise BenchError(f"the leak run did not hold its state near {sign * LEAK_STATE * 1e3:.0f} mV: "
+                         f"{', '.join(f'{state * 1e3:.2f}' for state in states)} mV")
+    before = numpy.asarray(states[LEAK_SKIP:-1])
+    after = numpy.asarray(states[LEAK_SKIP + 1:])
+    p = float(before @ (after - drift) / (before @ before))
+    if not 0.99 < p < 1:
+        raise BenchError(f"the leak run gives p = {p:.7f}, outside (0.99, 1)")
+    return p
+
+
+def search(log):
+    """Levels and bits of the comparator search, in strobe order."""
+    levels = values(log, "search_level")
+    bits = values(log, "search_bit")
+    if not len(levels) == len(bits) == len(values(log, "search")):
+        raise BenchError("a search strobe printed no level or no bit")
+    return levels, [int(bit) for bit in bits]
+
+
+def threshold(states, bits):
+    """Comparator threshold between the highest input decided 0 and the lowest decided 1.
+
+    Returns the midpoint and the width of that gap. A gap overlapped by more than half a test
+    level means no sharp threshold, and the bench stops.
+    """
+    if len(states) != len(bits) or not states:
+        raise BenchError("the strobes gave no matching inputs and bits")
+    if any(bit not in (0, 1) for bit in bits):
+        raise BenchError(f"a bit is not 0 or 1: {bits}")
+    lows = [state for state, bit in zip(states, bits) if bit == 0]
+    highs = [state for state, bit in zip(states, bits) if bit == 1]
+    if not lows or not highs:
+        raise BenchError("the search never saw both decisions, so the threshold lies outside its range")
+    below, above = max(lows), min(highs)
+    if below - above > TEST_LEVEL / 2:
+        raise BenchError(f"decisions overlap by {(below - above) * 1e3:.3f} mV, so the threshold is not sharp")
+    return (below + above) / 2, above - below
 
 
 def charge_setting(p):
@@ -191,60 +445,6 @@ def charge_setting(p):
         if charged * p ** (2 ** (11 + charge)) < TEST_LEVEL / 4:
             return charge
     raise BenchError(f"p = {p} needs a longer phase I than CHARGE = 7 gives")
-
-
-# THRESHOLD
-
-def threshold(states, bits):
-    """Comparator threshold between the highest state decided 0 and the lowest decided 1.
-
-    Returns the midpoint and the width of that gap. A gap overlapped by more than half a test
-    level means no sharp threshold, and the bench stops.
-    """
-    if len(states) != len(bits) or not states:
-        raise BenchError("the tracking strobes gave no matching states and bits")
-    if any(bit not in (0, 1) for bit in bits):
-        raise BenchError(f"a tracking bit is not 0 or 1: {bits}")
-    lows = [state for state, bit in zip(states, bits) if bit == 0]
-    highs = [state for state, bit in zip(states, bits) if bit == 1]
-    if not lows or not highs:
-        raise BenchError("the tracking never saw both decisions, so the threshold lies outside its range")
-    below, above = max(lows), min(highs)
-    if below - above > TEST_LEVEL / 2:
-        raise BenchError(f"decisions overlap by {(below - above) * 1e3:.3f} mV, so the threshold is not sharp")
-    return (below + above) / 2, above - below
-
-
-# TRANSFER GAIN
-
-def tracking_references():
-    """VREFP - VCM for each tracking strobe, in strobe order."""
-    return [level for cycles, level in TRACKING for _ in range(cycles)]
-
-
-def transfer_gain(states, bits, references, p, offset):
-    """Cs/Ci as the integrator applies it, from the tracking steps y[n+1] = p y[n] - g d[n] + offset.
-
-    A reference moves in the low phase before the first cycle of its stage, so the step of the cycle
-    before a change is left out.
-    """
-    if not len(states) == len(bits) == len(references):
-        raise BenchError("the tracking strobes gave no matching states, bits and references")
-    if any(bit not in (0, 1) for bit in bits):
-        raise BenchError(f"a tracking bit is not 0 or 1: {bits}")
-    feedback, moved = [], []
-    for n in range(len(states) - 1):
-        if references[n] != references[n + 1]:
-            continue
-        feedback.append(2 * references[n] * (2 * bits[n] - 1))
-        moved.append(p * states[n] + offset - states[n + 1])
-    feedback, moved = numpy.asarray(feedback), numpy.asarray(moved)
-    if feedback.size < 3 or not numpy.any(feedback):
-        raise BenchError("too few tracking steps to fit the transfer gain")
-    gain = float(feedback @ moved / (feedback @ feedback))
-    if not 0.5 < gain < 1.5:
-        raise BenchError(f"the tracking steps give a transfer gain of {gain:.3f}, which no working integrator has")
-    return gain
 
 
 # COUNT
@@ -272,23 +472,16 @@ def cosim_rig():
 
 
 def count_schedule(step):
-    """Cycle numbers and source moves of the count run for a charging step of the given size."""
-    tracking = sum(cycles for cycles, _ in TRACKING)
-    references, cycle = [], 0
-    for cycles, level in TRACKING:
-        references.append((switch_time(cycle), level))
-        cycle += cycles
-    references.append((switch_time(tracking), 0.0))
-    test_cycle = tracking + CHARGE_CYCLES
-    inputs = [(switch_time(tracking), step), (switch_time(test_cycle), TEST_LEVEL)]
-    return {"tracking": tracking, "test_cycle": test_cycle, "first_bit": test_cycle + 1,
-            "references": references, "inputs": inputs,
+    """Cycle numbers and input moves of the count run for a charging step of the given size."""
+    test_cycle = CHARGE_CYCLES
+    inputs = [(switch_time(0), step), (switch_time(test_cycle), TEST_LEVEL)]
+    return {"test_cycle": test_cycle, "first_bit": test_cycle + 1, "inputs": inputs,
             "start": edge(test_cycle) + TCLK / 10}
 
 
 def count_body(code, polarity, step):
     plan = count_schedule(step)
-    sources = rig({**input_lines(plan["inputs"]), **reference_lines(plan["references"])})
+    sources = rig(input_lines(plan["inputs"]))
     read = "\n".join(f"let {name} = v({node})[last] gt 0.5" for name, node in
                      (("done", "done"), ("first", "first"), ("k_ovf", "k_ovf")))
     return f"""
@@ -297,8 +490,8 @@ def count_body(code, polarity, step):
 {cosim_rig()}
 
 * SEQUENCER
-* Normal mode tracks the threshold with the references stepped down, then charges Ci with the references at
-* VCM. TEST_START rises after the test level is at the input, so CHARGE = 0 enters phase II directly.
+* Normal mode with the references at VCM charges Ci through the input. TEST_START rises after the test
+* level is at the input, so CHARGE = 0 enters phase II directly.
 vrstn rst_n_s 0 pwl(0 0 100n 0 102n {{vddd}})
 rrstn rst_n_s rst_n 1k
 vstart start_s 0 pwl(0 0 {plan['start']:.9e} 0 {plan['start'] + 2e-9:.9e} {{vddd}})
@@ -318,27 +511,31 @@ save v(xdut.outp) v(xdut.outn) v(xdut.strobe) v(dout) v(done) v(first) v(k_ovf)
 stop when v(done) gt $&half
 tran 10n {edge(plan['first_bit'] + CYCLE_CAP) + 0.3e-6:.9e}
 let y = v(xdut.outp) - v(xdut.outn)
-
-* TRACKING STROBES
-{strobe_loop(0, plan['tracking'] - 1, with_bit=True)}
+let cm = (v(xdut.outp) + v(xdut.outn)) / 2 - {VCM}
+let last = length(time) - 1
+let t_end = time[last]
 
 * PHASE II ENTRY
-let c = {plan['first_bit']}
 let t_from = {edge(plan['first_bit']) - TCLK / 5:.9e}
 meas tran t_first when v(xdut.strobe)=$&half rise=1 td=$&t_from
 let t_state = {state_time(plan['first_bit']):.9e}
-meas tran y_first find y at=$&t_state
-let charged = y_first
-print charged
+meas tran cm_first find cm at=$&t_state
+meas tran y_dip find y at=$&t_first
+let cm_offset_mv = 1000 * cm_first
+let y_strobe = y_dip
+print cm_offset_mv y_strobe
+
+* PHASE II STROBES
+* Every strobe whose bit is out before the run stopped, so the last is the one whose bit ended the count.
+let c_last = floor((t_end - {edge(0) + BIT_READ + 50e-9:.9e}) / {TCLK:.9e})
+{strobe_loop(plan['first_bit'], 'c_last', with_bit=True)}
 
 * COUNT
-let last = length(time) - 1
 let k = (v(xseq.k9)[last] gt 0.5)*512 + (v(xseq.k8)[last] gt 0.5)*256 + (v(xseq.k7)[last] gt 0.5)*128
 let k = k + (v(xseq.k6)[last] gt 0.5)*64 + (v(xseq.k5)[last] gt 0.5)*32 + (v(xseq.k4)[last] gt 0.5)*16
 let k = k + (v(xseq.k3)[last] gt 0.5)*8 + (v(xseq.k2)[last] gt 0.5)*4 + (v(xseq.k1)[last] gt 0.5)*2
 let k = k + (v(xseq.k0)[last] gt 0.5)
 {read}
-let t_end = time[last]
 echo "count = $&k"
 echo "done = $&done"
 echo "first = $&first"
@@ -357,22 +554,56 @@ def strobes(log, with_bit=False):
         return states
     bits = [int(bit) for bit in values(log, "bit")]
     if len(bits) != len(states):
-        raise BenchError("a tracking strobe printed no bit")
+        raise BenchError("a strobe printed no bit")
     return states, bits
+
+
+def discharge(states, bits, count, first):
+    """The states and bits of the counted run: count strobes at the first bit, then the one that ended it."""
+    if count < 3:
+        raise BenchError(f"a count of {count} gives too few steps to measure the transfer gain")
+    if len(states) < count + 1 or len(bits) < count + 1:
+        raise BenchError(f"the run read {len(states)} phase II strobes for a count of {count}")
+    states, bits = states[:count + 1], bits[:count + 1]
+    if any(bit != first for bit in bits[:count]) or bits[count] == first:
+        raise BenchError(f"the bits read at the strobes, {bits}, disagree with K = {count} and FIRST = {first}")
+    return states, bits
+
+
+def step_gain(states, bits, p, drift, level):
+    """Transfer gain from the steps y[n+1] = p y[n] - g level (2 bit - 1) + drift of a discharge."""
+    if not len(states) == len(bits) or len(states) < 4:
+        raise BenchError("too few phase II states and bits to fit the transfer gain")
+    if any(bit not in (0, 1) for bit in bits):
+        raise BenchError(f"a phase II bit is not 0 or 1: {bits}")
+    states = numpy.asarray(states)
+    feedback = level * (2 * numpy.asarray(bits[:-1]) - 1)
+    moved = p * states[:-1] + drift - states[1:]
+    return float(feedback @ moved / (feedback @ feedback))
+
+
+def check_gain(gain, ratio):
+    if not abs(gain / ratio - 1) <= GAIN_TOLERANCE:
+        raise BenchError(f"the discharge steps give a transfer gain of {gain:.5f}, {(gain / ratio - 1) * 100:+.2f} % "
+                         f"off the netlist's Cs/Ci of {ratio:.5f} (at most {GAIN_TOLERANCE * 100:.0f} %)")
 
 
 # RUNS
 
 def simulate(name, text):
+    """One ngspice run in the bench's folder. Returns its log and the CPU seconds it took."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     path = folder / f"{name}.sp"
     path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = errors(log)
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name}: {bad[:1] or done.returncode}; see {path.with_suffix('.log')}")
+    print(f"{name}_cpu_s = {cpu:.0f}")
     return log
 
 
@@ -390,6 +621,9 @@ def values(log, name):
 
 
 # TRIM
+
+WINDOW = re.compile(r"^window\s+(\d+)\s+code\s+(\d+)\s.*\boffset_uv\s+(\S+)\s*$")
+
 
 def trim_body(text):
     """The trim deck less its title and .end, with relative includes taken from benches/.
@@ -414,66 +648,99 @@ def trim_body(text):
     return "\n".join(lines)
 
 
-def best_trim_code():
-    """The trim bench's own search, run here on the same sample."""
+def trim_offset(log, code, residual_uv):
+    """The signed offset per cycle, in V, of the trim run's window that holds its best code and residual.
+
+    The trim deck prints the residual as a magnitude, and the model needs its sign.
+    """
+    found = {float(match[3]) for match in map(WINDOW.match, log.splitlines())
+             if match and int(match[2]) == code and abs(abs(float(match[3])) - residual_uv) <= 1e-5 * residual_uv + 1e-6}
+    if not found:
+        raise BenchError(f"the trim run printed no window at code {code} with {residual_uv:.3f} uV")
+    if len({offset > 0 for offset in found}) > 1:
+        raise BenchError(f"the trim run's windows at code {code} give both signs of {residual_uv:.3f} uV")
+    return sorted(found)[0] * 1e-6
+
+
+def best_trim():
+    """The trim bench's own search, run here on the same sample: code, offset per cycle and residual."""
     body = trim_body((ROOT / "benches" / "trim.sp").read_text())
     log = simulate("trim", deck("trim search at the corner", body))
     code = int(values(log, "best_code")[-1])
     if not 0 <= code <= 511:
         raise BenchError(f"the trim search gave no code (best_code = {code})")
-    print(f"trim_residual_uv = {values(log, 'residual_uv')[-1]:.3f}")
-    return code
+    residual = values(log, "residual_uv")[-1]
+    return code, trim_offset(log, code, residual), residual
 
 
 def main():
     parser = argparse.ArgumentParser(description="discharge count on transistors against the model")
     parser.add_argument("--polarity", type=int, choices=(0, 1), default=0)
-    parser.add_argument("--code", type=int, help="trim code; the search runs when it is not given")
     arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"]) / "model"
+    sign = 1 - 2 * arguments.polarity
 
-    code = arguments.code if arguments.code is not None else best_trim_code()
+    # CAPACITOR RATIO
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    capacitors = capacitor_ratio(netlist, cap_density(Path(os.environ["SIGNOFF_HEADER"]).read_text()))
+    ratio = capacitors["ratio"]
+    print(f"cs_ci = {ratio:.5f}")
+    print(f"cs_ff = {capacitors['cs'] * 1e15:.2f}")
+    print(f"ci_ff = {capacitors['ci'] * 1e15:.2f}")
+
+    # TRIM, about 21 cycles
+    code, drift, residual = best_trim()
     print(f"best_code = {code}")
-
-    runs = [strobes(simulate(f"leak_{name}", deck(f"leak transient from {name} {LEAK_START} V",
-                                                  leak_body(code, sign))))
-            for name, sign in (("plus", 1), ("minus", -1))]
-    p, vos = fit_leak(runs)
-    print(f"p = {p:.7f}")
+    print(f"trim_residual_uv = {residual:.3f}")
+    print(f"trim_offset_uv = {drift * 1e6:.3f}")
+    vos = drift / ratio
     print(f"vos_uv = {vos * 1e6:.3f}")
 
-    # Ci is charged to the level that phase I would reach, in a few large steps.
+    # LEAK AND COMPARATOR, 7.5 cycles
+    log = simulate("block", deck(f"core leak from {sign * LEAK_STATE} V and comparator threshold",
+                                 block_body(code, sign)))
+    p = fit_leak(values(log, "leak_state"), drift, sign)
+    vcmp, gap = threshold(*search(log))
+    print(f"p = {p:.7f}")
+    print(f"threshold_mv = {vcmp * 1e3:.4f}")
+    print(f"threshold_gap_mv = {gap * 1e3:.4f}")
+
+    # COUNT, 5 cycles and the discharge
     charge = charge_setting(p)
     print(f"charge = {charge}")
-    full = run_test(p=p, vos=vos, level=TEST_LEVEL, pol=arguments.polarity, charge=charge, workdir=folder)
-    step = charging_step(full["charged_state"], vos)
+    full = run_test(p=p, vos=vos, vcmp=vcmp, gain=ratio, level=TEST_LEVEL, pol=arguments.polarity, charge=charge,
+                    workdir=folder)
+    step = charging_step(full["charged_state"], drift)
     log = simulate("count", deck("phase II count after a charge on transistors",
                                  count_body(code, arguments.polarity, step)))
 
-    states, bits = strobes(log, with_bit=True)
-    vcmp, gap = threshold(states[TRACKING_SKIP:], bits[TRACKING_SKIP:])
-    charged = values(log, "charged")[-1]
     count = int(values(log, "count")[-1])
     done = int(values(log, "done")[-1])
     first = int(values(log, "first")[-1])
-    print(f"threshold_mv = {vcmp * 1e3:.4f}")
-    print(f"threshold_gap_mv = {gap * 1e3:.4f}")
+    states, bits = strobes(log, with_bit=True)
+    charged = states[0]
     print(f"y_phase1_mv = {full['charged_state'] * 1e3:.4f}")
     print(f"y_charged_mv = {charged * 1e3:.4f}")
+    print(f"strobe_ratio = {values(log, 'y_strobe')[-1] / charged:.4f}")
+    print(f"cm_offset_mv = {values(log, 'cm_offset_mv')[-1]:.3f}")
     print(f"k_transistor = {count}")
     print(f"first_bit = {first}")
     if not done:
         raise BenchError(f"phase II did not end within {CYCLE_CAP} cycles (K = {count})")
     if first != 1 - arguments.polarity:
         raise BenchError(f"phase II started with bit {first}, so the state had the wrong sign for POL = {arguments.polarity}")
+    if not abs(charged) <= LEAK_STATE:
+        raise BenchError(f"the discharge starts at {charged * 1e3:.1f} mV, beyond the {LEAK_STATE * 1e3:.0f} mV "
+                         f"that p was measured over")
 
-    # The model applies its gain to the offset as well, so the fitted offset per cycle is divided by it.
-    gain = transfer_gain(states, bits, tracking_references(), p, vos)
+    gain = step_gain(*discharge(states, bits, count, first), p, drift, TEST_LEVEL)
     print(f"gain = {gain:.5f}")
-    model = run_test(p=p, vos=vos / gain, vcmp=vcmp, gain=gain, level=TEST_LEVEL, pol=arguments.polarity,
-                     charge=0, y0=charged, workdir=folder)
-    bare = run_test(p=p, vos=vos / gain, gain=gain, level=TEST_LEVEL, pol=arguments.polarity, charge=0,
-                    y0=charged, workdir=folder)
+    check_gain(gain, ratio)
+
+    model = run_test(p=p, vos=vos, vcmp=vcmp, gain=ratio, level=TEST_LEVEL, pol=arguments.polarity, charge=0,
+                     y0=charged, workdir=folder)
+    bare = run_test(p=p, vos=vos, gain=ratio, level=TEST_LEVEL, pol=arguments.polarity, charge=0, y0=charged,
+                    workdir=folder)
     print(f"k_model = {model['k']}")
     print(f"k_model_zero_threshold = {bare['k']}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
@@ -483,6 +750,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, KeyError) as error:
+    except (BenchError, ModelError, KeyError, OSError) as error:
         print(f"kcount: {error}", file=sys.stderr)
         sys.exit(1)

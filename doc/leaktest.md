@@ -133,24 +133,18 @@ The rig was checked with CLK from a pulse source through 1 kohm and DOUT from a 
 
 ## Count on transistors
 
-The count bench (`benches/kcount.py`, rows kcount and kcount_negative) compares the count of one phase II on the schematic with the model's count from the same charged state. It is one command that runs these decks in its own folder, all on the same netlist and mismatch sample.
+The count bench (`benches/kcount.py`, rows kcount and kcount_negative) compares the count of one phase II on the schematic with the model's count from the same charged state. It is one command that runs three decks in its own folder, all on the same netlist and mismatch sample, and gives the model parameters from block simulations at the corner, never from the run it is compared with.
 
-1. The trim bench's own search, at the corner. Its relative includes are taken from benches/.
-2. Two leak transients. Each starts in power-down, is released on a rising clock edge, charges Ci to about +-150 mV in five cycles through the straight input with SEL_REF at analog ground, and then leaks with the input grounded. A straight-line fit of y[n+1] against y[n] over both runs gives p and the offset per cycle.
-3. The count run, with the sequencer through d_cosim. It starts in power-down and is released on a rising clock edge. In normal mode the references first sit 1, 0.25 and then 0.05 mV from VCM, for 7, 5 and 7 cycles, so the loop walks to the comparator threshold and then dithers around it. The references then go to VCM, which zeroes the feedback, and four cycles charge Ci through the input to the level that phase I would reach at the fitted p. The input then steps to the 1.2 mV test level, and TEST_START with CHARGE = 0 enters phase II directly. The sequencer counts until the bit changes.
+1. Cs/Ci from the netlist: the capacitors of the switched-capacitor network, read from $SIGNOFF_NETLIST with the corner's MIM density and sidewall from the header (0.99287 at tt on the extracted network, where the schematic's four equal units give 1). This is the model's transfer gain.
+2. The trim bench's own search (benches/trim.sp), at the corner: the best code, and the signed offset per cycle of its window, which over Cs/Ci is the model's input-referred offset.
+3. A block run of the core and the comparator (10 us: 1.5 in power-down, then 8.5 cycles): Ci is charged to +-0.2 V in two cycles through the straight input and then leaks for five with the input and the feedback grounded, at the searched code; p is the least-squares slope of y[n+1] - offset against y[n], leaving out the step after the charge. In the same run the comparator decides on inputs of its own (a copy of pavleak whose comparator inputs are two ports, so that every device keeps its place and its mismatch draw), searched by halves over +-16 mV at each strobe; the threshold is midway between the highest input decided 0 and the lowest decided 1.
+4. The count run, with the sequencer through d_cosim, from power-down: with the feedback zeroed, four cycles charge Ci through the input to the level that phase I reaches at this p and CHARGE (the least CHARGE whose phase I leaves the start below a quarter of the test level), the input steps to the 1.2 mV test level, and TEST_START with CHARGE = 0 enters phase II directly. The sequencer counts until the bit changes. Every state is read at the settled end of phi2, 20 ns before the CLK edge of its strobe, since the outputs dip by about 12 % at the strobe (failure note on the count bench's state read).
 
-From the count run's tracking strobes the bench takes two figures for the model:
-
-- the comparator threshold, midway between the highest state decided 0 and the lowest decided 1, leaving out the two strobes after release,
-- the transfer gain, fitted from the steps y[n+1] - p y[n] - offset against the reference each strobe applied, leaving out the step in which a reference moves.
-
-The model then runs phase II (CHARGE = 0) from the state read at the first phase II strobe, with P, VOS, VCMP and GAIN from this run. k_error is |K on transistors - K of the model|. A run fails when phase II does not end, when bit 0 has the wrong sign for POL, when the tracking never saw both decisions or saw them overlap by more than half a test level, when the phase I level at the fitted offset lies outside the 0.4 V linear range, or when any deck reports an ngspice error.
-
-The gain is needed because the integrator applies about 0.91 of each step at tt and 0.975 at slow_cold (failure note "Count bench: the integrator applies 0.91 of each step"). In the leakage test itself phase I and phase II are scaled alike, so K does not depend on it. This bench reads the charged state on transistors and leaves only the discharge to the model, so the model must apply the same gain.
+The model then runs phase II (CHARGE = 0) from the state read before the first phase II strobe, with p, the offset, the threshold and Cs/Ci from steps 1 to 3. k_error is |K on transistors - K of the model|. The bench also fits the transfer gain from the counted discharge steps of the count run and fails when it lies more than 2 % from Cs/Ci, which a state read on the dip at the strobe (12 % low) would not pass (tests/test_kcount.py). A run fails when phase II does not end, when bit 0 has the wrong sign for POL, when the threshold search never saw both decisions or saw them overlap by more than half a test level, when the leak run did not hold its state, when the phase I level at the searched offset lies outside the 0.4 V linear range, or when any deck reports an ngspice error.
 
 ### Mismatch draws
 
-Separate ngspice runs of one command see the same mismatch draw for an instance only while the text before that instance is the same, because the header sets one `.option seed` and each device draws in netlist order. We checked this with the comparator's offset deck at tt, sample 1. The same deck run twice gave 2.75008 mV both times. With a second comparator instance placed before the measured one it gave -4.24995 mV, and with one placed after it 2.7501 mV. The leak and count decks share their text up to the modulator, so they see one draw. The threshold and the gain are read inside the count run all the same, so that no figure depends on this.
+Separate ngspice runs of one command see the same mismatch draw for an instance only while the text before that instance is the same, because the header sets one `.option seed` and each device draws in netlist order. We checked this with the comparator's offset deck at tt, sample 1. The same deck run twice gave 2.75008 mV both times. With a second comparator instance placed before the measured one it gave -4.24995 mV, and with one placed after it 2.7501 mV. The trim, block and count decks share the header, the netlist and the cells before the modulator, and the block run's comparator copy keeps every instance in its place, so that all three see one draw (checked only as above, on the comparator's offset deck); a trim deck with other text before the modulator drew another sample once (failure note "Count bench under mismatch: the trim code belongs to another draw").
 
 ### Results
 
