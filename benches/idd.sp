@@ -1,4 +1,5 @@
 idd analog supply current, fast mode, converting
+* Simulates 16.5 us: 2.5 periods of 1 us in power-down, then 14 clock cycles.
 .param tclk=1u thigh=0.5u speed=1 code=256 vin=0.5 pdinit=1 refhalf=0.125
 .param tedge={2*tclk+tclk/2}
 .include ../cells/pavleak.spice

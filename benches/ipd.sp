@@ -1,4 +1,5 @@
 ipd power-down current of every pin, clock running
+* Simulates 12 periods of 1 us, all of them in power-down with CLK running.
 .param tclk=1u thigh=0.5u speed=1 code=256 vin=0.5 pdinit=1 refhalf=0.125
 .param tedge=1
 .include ../cells/pavleak.spice

@@ -1,4 +1,5 @@
 ota_step integrator settling to 0.1 percent, largest step, fast mode
+* Simulates 28 us: 8 periods of 3.5 us, 3 us of the first in power-down.
 * The clock's low phase is stretched to 3 us, so each phi2 also shows the fully settled level. The input of
 * 1.5 FS with the DAC at VCM gives the largest charge step of a conversion (0.375 V), taken up, down and down.
 .param tclk=3.5u thigh=0.5u speed=1 code=256 vin=1.5 pdinit=1 refhalf=0.125
