@@ -209,3 +209,96 @@ test or run are this project's. Figures name their run in runs/ or in README's r
      - low
      - The wake bench calls a decision valid only with the preset off at it and at every later one.
      - wake.
+
+Review of the drawn core
+------------------------
+
+The drawn core as landed (bias, OTA, CMFB and switched-capacitor network drawn and extracted, the trim drawn
+and judged in signoff/core.toml) was reviewed by reading every cell, the whole-modulator benches and the rig,
+the count bench, the trim search, the runs records, the pending list and the configurations, with a CI rerun
+and one whole-modulator deck rerun short with ngspice's accounting. The findings DC1 to DC9 below carry the
+same failing case as the review; the fix and the test or run are this project's. DC1 and DC2 are taken up by
+the work on the trim referred to gm, after the model, the flow and the planted faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DC1
+     - The trim's current is mirrored from IBIAS while the pair's gm follows n kT/q: its range at slow is 1.86
+       times that at slow_cold, its step cannot fall below about 44 uV at slow, and its 1,056 nA units put
+       13 pF on lines that settle in 2.5 us at slow.
+     - high
+     - Open. The trim referred to gm (a poly string across FS into scaled copies of the input pair) is the
+       next work on the trim, after the model, the flow and the planted faults.
+     - Not yet: signoff/pending (trim_step, trim_wake, wake_fast, offset_trimmed).
+   * - DC2
+     - The sequencer's cells sit on a live VDDD in PD, which would take the power-down budget several times
+       over; ipd passes only because the bench has no sequencer.
+     - high
+     - Open. A header in pavleak on the sequencer's supply, driven by PD, comes with the synthesised
+       sequencer, in the same later work as DC1.
+     - Not yet: signoff/pending (ipd-sequencer).
+   * - DC3
+     - The trim search's windows were never reset, so the drift carried -(1 - p) y of states of 14 to 18 mV,
+       13 to 17 uV at 60.7 dB; window 1 started one cycle after a large code change.
+     - high
+     - Each window starts near zero: a return cycle transfers minus the state through the straight mux just
+       before it, and a code change gets a settle cycle of its own before that (the failure note on the trim
+       window's start). The final code and its neighbours must start within 1 mV of zero, or the bench
+       fails; at tt they started within 0.15 mV.
+     - offset_trimmed at every corner with 8 samples; one slow sample with window 0 forced to a far code
+       (runs/offset_trimmed.md, run 6).
+   * - DC4
+     - The 128-bit mean reads whole bits only, so at -0.5, 0 and +0.5 FS an input-referred error under about
+       2 mV reads 0 %FS.
+     - medium
+     - benches/mean128.py prints the residue mean, (sum of d + (y128 - y0)/g)/128, from the settled states
+       at the start and after the 128th transfer, held by the project row conversion_residue to the plan's
+       0.8 %FS.
+     - conversion_residue (the same runs as conversion); tests/test_mean128.py, with an input 2.5 mV off a
+       round level that reads 1 %FS, and a wrong sign or factor of 2 that the known sequences catch.
+   * - DC5
+     - The wake bench's 1 % windows were fixed gate voltages from tt, and the reference was the level at the
+       last decision, which a slow line has not reached.
+     - medium
+     - The PMU's current steps by 1 % after the judged window, and each line's window is its move under that
+       step at the corner; the run goes on three periods, and the last two decisions must agree within a
+       tenth of the window, else the bench fails.
+     - wake at every corner and edge, printing window_nb_mv, window_itrim_mv, window_vcn_mv, window_vcp_mv
+       and window_vbcm_mv.
+   * - DC6
+     - The count bench fitted its model's gain on the run it compared with, which hid a 12 % state-reading
+       error at three corners.
+     - medium
+     - The model takes the gain from the extracted Cs/Ci, p from a leak run of the core, the offset from
+       the bench's own trim search and the comparator threshold from a search at the comparator's inputs,
+       all inside the same command bench at the corner; a tracking gain more than 2 % off Cs/Ci fails the
+       bench.
+     - kcount at every corner; tests/test_kcount.py (a state read at the strobe fails the gain check).
+   * - DC7
+     - ota_loop and cm_loop froze the switches in phi2 only.
+     - medium
+     - Both loops run in phi1 and in phi2 at both speeds and print each phase; ota_pm and cm_pm take the worse.
+     - ota_pm and cm_pm (pm_phi1_deg and pm_phi2_deg in each run).
+   * - DC8
+     - CI needed 85 to 113 of its 120 minutes, and the rig's PMU node stopped runs with a timestep too small.
+     - high
+     - The rig's PMU is its output law with compliance to its supply, with no loop of capacitors and an ideal
+       source (the PMU gate-line failure note); each whole-modulator deck states its cycles; integration
+       settings by A/B (runs/ci_time.md); the count bench from block parameters.
+     - CI's own duration and runs/ci_time.md; no run of it stops.
+   * - DC9
+     - The sequencer reached the drive through an ideal 50 ns delay.
+     - low
+     - d_cosim's outputs switch a clock-to-output after their clock (0.13 to 0.45 ns from the kit's Liberty,
+       following VDDD), through 0.2 ns bridges. A code may move only on the edge that starts its phase's
+       half period or inside the other half; the logic bench's check of that rule flagged 575 moves of the
+       old sequencer, which was mended: the next SEL_IN is chosen at the falling edge and registered at the
+       rising one, SEL_REF registered at the falling edge.
+     - logic_bench (the timing rule on every code edge) and the count and wake runs through the sequencer.
