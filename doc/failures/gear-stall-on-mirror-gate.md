@@ -12,3 +12,11 @@ power-down switch, which makes the system stiff at the tolerance tried.
 
 Fix: none in the circuit yet. Every bench keeps the project's gear at reltol = 1e-4, which ran through, at about
 twice the CPU time.
+
+Seen again (2026-12-25, A/Bs of the integration settings, runs/ci_time.md): with the rig's PMU as its output
+law and no capacitor loop at the pin, looser settings still stopped with "Timestep too small, trouble with node
+ibias": mean128 at fast with trtol 14 55.00047 us in and at tt with trtol 25 31.00047 us in, each 0.47 ns after
+a falling CLK edge, and trim at slow sample 1 with trtol 14 3.04434 us in, 44 ns after a falling edge, while
+the CMFB preset let go. A copy of that trim deck cut at 3.3 us stops in 23 s with trtol 14 and runs through
+with trtol 7, with trtol 25, under the trapezoidal rule, and with trtol 14 and itl4 = 100. The cause is still
+not found, and the benches keep gear at reltol 1e-4 with trtol 7.
