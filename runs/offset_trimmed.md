@@ -95,3 +95,22 @@ measured at every corner yet. tt and slow have not been run with the shunt. Ever
   from it would need a second secant step, which the bench does not have.
 - Slow sample 2 from mid code reads 29.72 uV, within the row by 0.28 uV: its codes either side step by 68.0
   and 61.7 uV, the trim_step row's problem (runs/trim_step.md).
+
+## Run 7, the CI run of commit 639e666
+
+- Date: 2026-12-25, `.ci/run` on a clean clone with an empty HOME (the search of run 6, extracted bias, OTA,
+  CMFB and switched-capacitor network, schematic trim).
+
+| Corner | Residual of each sample (uV) | Largest |
+|---|---|---|
+| tt | 0.70, 2.55, 20.46, 2.05, 23.08, 16.95, 1.80, 9.29 | 23.08 (sample 5) |
+| slow | 0.11, 29.72, 30.45, 16.50, 4.61, 18.69, 5.46, 11.19 | 30.45 (sample 3) |
+| slow_cold | 9.81, 25.30, 8.55, 2.69, 1.38, 9.85, 10.02, 10.71 | 25.30 (sample 2) |
+| fast | 13.37, 19.13, 4.84, 3.85, 11.31, 2.60, 9.57, 8.92 | 19.13 (sample 2) |
+
+- Every run gave a figure; none stopped.
+- slow sample 3: code 264 reads -42.14 uV and 265 +30.45 uV, a step of 72.6 uV, so no code lies within 30 uV:
+  the trim's step at slow (runs/trim_step.md). slow sample 2 reads 29.72 uV at code 275 (steps of 68.0 and
+  61.7 uV either side).
+- tt sample 5, 35.15 uV on the search before run 6, now reads 23.08 uV at code 258; its code 259 was read twice,
+  in window 1 after a change from 256 and in window 4 after one from 257, at 25.97 and 25.86 uV.
