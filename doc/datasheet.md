@@ -78,33 +78,38 @@ and phase II at both polarities with a 1.2 mV test level, and hands the counts t
 
 ## Performance
 
-Figures from the CI run of commit 008b0c7 on 2026-12-25 (`signoff run signoff/pavleak.toml` inside `.ci/run`)
+Figures from the CI run of commit 639e666 on 2026-12-25 (`signoff run signoff/pavleak.toml` inside `.ci/run`)
 at the CI corners (tt; ss 1.08 V 105 C; ss 1.08 V -40 C; ff 1.32 V -40 C); the typical column is the tt value of
-the same run. Crossings beyond these corners are in the crossings note (doc/crossings.md), from schematics. The
-README's table lists every row with its limit and status.
+the same run. They are from the extracted bias, OTA, CMFB and switched-capacitor network with the trim,
+comparator, clock generator and drivers as schematics (that configuration simulates the trim as a schematic).
+Crossings beyond these corners are in the crossings note (doc/crossings.md), from schematics. The README's table
+lists every row with its limit and status.
 
 | Quantity | Typical | Worst | Worst at |
 |---|---|---|---|
 | OTA DC gain over +-0.4 V, fast mode | 67.7 dB | 60.7 to 72.3 dB | slow and fast |
-| Differential loop phase margin, fast mode | 79.5 deg | 76.6 deg | fast |
-| Common-mode loop phase margin, fast mode | 83.9 deg | 83.3 deg | fast |
-| Integrator settling to 0.1 %, 0.375 V step | 331.9 ns | 367.4 ns | ss 1.08 V 105 C |
-| Trim range, each direction | 9.77 mV | 7.27 mV | slow_cold |
-| Largest trim step, 8 samples | | 91.4 uV (over the 50 uV row) | tt, sample 1 |
-| Residual offset at the best code, 8 samples | | 30.04 uV (over the 30 uV row) | ss 1.08 V 105 C |
+| Differential loop phase margin, fast mode, worse of phi1 and phi2 | 66.9 deg (phi1; 79.5 in phi2) | 64.1 deg | fast, phi1 |
+| Common-mode loop phase margin, fast mode, worse of phi1 and phi2 | 74.9 deg (phi1; 83.9 in phi2) | 74.0 deg | slow, phi1 |
+| Integrator settling to 0.1 %, 0.375 V step | 333.6 ns | 368.5 ns | ss 1.08 V 105 C |
+| Trim range, each direction (trim schematic) | 9.77 mV | 7.27 mV | slow_cold |
+| Largest trim step, 8 samples (trim schematic) | | 91.4 uV (over the 50 uV row) | tt, sample 1 |
+| Residual offset at the best code, 8 samples (trim schematic) | 23.1 uV (worst of 8 at tt) | 30.45 uV (over the 30 uV row) | ss 1.08 V 105 C, sample 3 |
 | Comparator offset sigma | 3.40 mV | | tt, 16 samples |
-| 128-bit mean error at -0.5, 0, +0.5 FS | 0 %FS | 0 %FS where measured (fast: -0.5 FS only, the other two runs timed out) | every corner |
-| VDDA current, fast mode, converting | 21.1 uA | | tt |
+| 128-bit mean error at -0.5, 0, +0.5 FS | 0 %FS | 0 %FS | every corner |
+| 128-bit mean with the integrator's residue | 0.031 %FS | 0.058 %FS | ss 1.08 V 105 C, +0.5 FS |
+| VDDA current, fast mode, converting | 21.0 uA | | tt |
 | Power-down current, every pin, CLK running | | 473.9 nA with equal supplies; 462.6 and 379.6 nA at split supplies (schematic) | ff 105 C |
 | Wake to the first valid decision, fast mode | 1.52 us (falling edge), 2.02 us (rising edge) | 2.52 us | ss 1.08 V, 105 C and -40 C, falling edge |
-| Discharge count against the model (kcount) | 1 count | 1 count (no figure at slow) | tt and fast |
+| Discharge count against the model (kcount) | 0 counts (K = 60) | 1 count (K = 9 against 10) | ss 1.08 V 105 C |
 
 The output common mode settles within 2.1 mV of VCM at every corner (the wake bench's cm_static_mv). The wake
 row is met at ff on both edges and at tt on a falling-edge release; elsewhere the trim reference's gate lines
-set it (runs/wake_fast.md). At the comparator's strobe the outputs read 0.878 of the integrator's state, since
-the CMFB's refresh caps join them with phi1 (the failure note on the count bench's state read); a single-bit
-decision does not feel it. Noise is not simulated: ngspice's transient is noiseless, and the kT/C estimate of
-the plan (4kT/Cs, 129 uV per cycle differentially with Cs = 1 pF) is not yet in the model.
+set it (runs/wake_fast.md). Each bias line's 1 % window, which the wake bench prints from a 1 % step of the
+PMU's current at the corner, runs from 0.36 mV (NB at ff) to 1.13 mV (VCP at ss 105 C) of gate voltage. At the
+comparator's strobe the outputs read 0.878 of the integrator's state, since the CMFB's refresh caps join them
+with phi1 (the failure note on the count bench's state read); a single-bit decision does not feel it. Noise is
+not simulated: ngspice's transient is noiseless, and the kT/C estimate of the plan (4kT/Cs, 129 uV per cycle
+differentially with Cs = 1 pF) is not yet in the model.
 
 ## Blocks
 

@@ -148,7 +148,29 @@ Separate ngspice runs of one command see the same mismatch draw for an instance 
 
 ### Results
 
-Each corner was run once on the schematic with `signoff sim signoff/pavleak.toml kcount --corner CORNER --out build/sim/NAME -j 1` on 2026-12-24, nominal devices, positive polarity, the trim code from the bench's own search. Every figure below is printed by that run.
+From the CI run of commit 639e666 on 2026-12-25 (`signoff run signoff/pavleak.toml` inside `.ci/run`), nominal devices, positive polarity, the extracted bias, OTA, CMFB and switched-capacitor network with the trim, comparator, clock generator and drivers as schematics. Every figure below is printed by the bench's run at that corner.
+
+| Figure | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| Cs/Ci from the netlist | 0.99287 | 0.99351 | 0.99351 | 0.99210 |
+| trim code, residual | 256, 9.81 uV | 256, 29.74 uV | 256, 5.39 uV | 256, 6.50 uV |
+| input-referred offset | -9.88 uV | -29.93 uV | -5.42 uV | -6.55 uV |
+| p from the block run | 0.9996275 | 0.9993640 | 0.9996384 | 0.9997611 |
+| comparator threshold (search step 0.125 mV) | -0.1875 mV | -0.1875 mV | -0.0625 mV | -0.1875 mV |
+| CHARGE | 3 | 3 | 3 | 4 |
+| phase I level of the model | 72.89 mV | 11.24 mV | 87.33 mV | 127.91 mV |
+| charged state on transistors | 72.23 mV | 11.04 mV | 86.62 mV | 126.72 mV |
+| discharge gain against Cs/Ci | 0.99058 (-0.23 %) | 0.98814 (-0.54 %) | 0.99061 (-0.29 %) | 0.99279 (+0.07 %) |
+| K on transistors | 60 | 9 | 72 | 105 |
+| K of the model | 60 | 10 | 72 | 105 |
+| k_error (at most 3) | 0 | 1 | 0 | 0 |
+| CPU time of the command (trim, block, count) | 1125 s (217, 106, 802) | 477 s (208, 90, 179) | 1254 s (218, 97, 938) | 1687 s (224, 109, 1353) |
+
+At slow the nominal trim leaves 29.7 uV a cycle at its best code (the trim's step at the mid-code carry, runs/trim_step.md). Over phase I the offset pulls the state towards vos/(1 - p) = -47 mV, against the test level's 58 mV at that p, so phase I charges only to 11 mV and K is 9 there.
+
+#### The first count bench
+
+Each corner was run once on the schematic with `signoff sim signoff/pavleak.toml kcount --corner CORNER --out build/sim/NAME -j 1` on 2026-12-24, nominal devices, positive polarity, the trim code from the bench's own search, with the bench as it stood before it took its parameters from block runs (p and the offset from two leak transients, the threshold and the gain from tracking strobes of the count run). Every figure below is printed by that run.
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
