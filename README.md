@@ -70,7 +70,7 @@ On a fresh machine with the chip image, from a clone of this repository:
 
 | Command | What it does |
 |---|---|
-| `make wake SPEED=fast` | runs the path from power-down to the first valid bit on transistors at the typical corner and prints the wake time |
+| `make wake SPEED=fast` | runs the path from power-down to the first valid bit on transistors at the typical corner and prints the wake time of each release edge; it exits non-zero while an edge misses the 2 us row, as the rising-edge release at tt does (2.0155 us, wake_fast in signoff/pending) |
 | `make test` | runs the pytest suite, draws and extracts the core, runs our own LU.b and wide-metal check, then `signoff run` on signoff/pavleak.toml and signoff/core.toml, then prints `signoff/pending` |
 
 Other targets:
