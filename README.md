@@ -55,7 +55,12 @@ four corners (split supplies among them) are in doc/crossings.md, and are from s
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not built | | | pending |
 
 The CI run of commit 8fb8355, which removes those two pending rows and changes no bench, cell or configuration
-besides, is the check of this landing.
+besides (`.ci/run` on a clean clone with an empty HOME, 8 cores, 13:45 to 15:05 UTC): pytest passed and
+`signoff run signoff/pavleak.toml` ended SIGNOFF OPEN (29 of 37 items, every failing one on the pending list;
+spec check 80.2 minutes, 603 run-minutes, kcount last). `signoff run signoff/core.toml` then ended SIGNOFF
+ERROR, because build/signoff/core held files that a stopped process of the earlier CI run, killed too late,
+had written into the new clone; run again in that clone with that folder removed (an empty HOME, 7.5 minutes), it
+ended SIGNOFF PASS.
 
 signoff/core.toml on the drawn leaves (the trim's netlist reduced by layout/reduce.py): DRC clean, LVS
 matched, the planted layout fault caught, and ota_gain_drawn 60.72 dB (slow, fast mode), sc_ron_drawn 3.46 kohm

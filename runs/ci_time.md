@@ -12,7 +12,8 @@ HOME, 8 cores), tabulated by `python3 runs/ci_time.py build/signoff/pavleak`. A 
 writing its command file to the last file in its folder, with every core busy, so they stand for CPU seconds of
 one core. That run's spec check took 87.9 minutes and ended SIGNOFF FAIL only on two pending rows that nothing
 failed under any more (kcount and conversion_residue, then removed); CI's whole time with pytest, the drawn
-core's check and signoff/core.toml is in README's results.
+core's check and signoff/core.toml is in README's results. The CI run of commit 8fb8355, on the same
+benches, cells and configurations, took 80.2 minutes of spec check (603 run-minutes, kcount last again).
 
 | Bench | Runs | Cycles a run | Run seconds, summed | Longest run, s | First start, min | Last end, min |
 |---|---|---|---|---|---|---|
