@@ -122,5 +122,7 @@ signoff starts the runs of a configuration in the order of its rows, and the loc
 order: the count bench (kcount) is the last whole-modulator row, behind 32 trim runs and 12 conversion runs,
 and its runs, the longest of CI, start when those have made room. signoff has no key to start a bench first,
 and the runs of the project's own rows, in files included after the locked one, came in a different order
-between two identical runs of a small test configuration. So the run cannot be packed longest-first from the
+between two identical runs of a small test configuration (run in the working session before this record;
+its files were not kept, so the claim rests on that session's notes alone). In both CI runs above the rows'
+order held: kcount's runs started 58 and 55 minutes in. So the run cannot be packed longest-first from the
 project's side; signoff/pending says so under ci-packing.
