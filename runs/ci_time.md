@@ -124,5 +124,5 @@ and its runs, the longest of CI, start when those have made room. signoff has no
 and the runs of the project's own rows, in files included after the locked one, came in a different order
 between two identical runs of a small test configuration (run in the working session before this record;
 its files were not kept, so the claim rests on that session's notes alone). In both CI runs above the rows'
-order held: kcount's runs started 58 and 55 minutes in. So the run cannot be packed longest-first from the
+order held: kcount's runs started 58.0 and 51.7 minutes in. So the run cannot be packed longest-first from the
 project's side; signoff/pending says so under ci-packing.
