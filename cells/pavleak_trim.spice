@@ -1,29 +1,34 @@
 .subckt pavleak_trim TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIMP TRIMN ITRIM PD PDB VDDA VDDD VSS
 
+* DECODE SUPPLY
+* The trim pins keep their code in PD, and the 19 kit cells below leak several nA each at ff 105 C, more
+* with their inputs high. PD therefore cuts their supply, which leaves every steering gate low there.
+xhd VDDT PD VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ header, short since a long PMOS leaks more; the static decode draws only leakage
+
 * THERMOMETER DECODE OF TRIM8 TO TRIM6
 * Several gates give the inverted level (names ending in n). Every line gets its complement from an inverter,
 * so each steering pair sees full swing on both gates and its source sits at the same level in both states.
-xu1 U1N TRIM8 TRIM7 TRIM6 VDDD VSS sg13g2_nor3_1
-xu2 U2N TRIM8 TRIM7 VDDD VSS sg13g2_nor2_1
-xu3 U3N TRIM7 TRIM6 TRIM8 VDDD VSS sg13g2_a21oi_1
-xu5 U5N TRIM7 TRIM6 TRIM8 VDDD VSS sg13g2_o21ai_1
-xu6 U6N TRIM8 TRIM7 VDDD VSS sg13g2_nand2_1
-xu7 U7N TRIM8 TRIM7 TRIM6 VDDD VSS sg13g2_nand3_1
-xi1 U1 U1N VDDD VSS sg13g2_inv_1
-xi2 U2 U2N VDDD VSS sg13g2_inv_1
-xi3 U3 U3N VDDD VSS sg13g2_inv_1
-xi4 U4N TRIM8 VDDD VSS sg13g2_inv_1
-xi5 U5 U5N VDDD VSS sg13g2_inv_1
-xi6 U6 U6N VDDD VSS sg13g2_inv_1
-xi7 U7 U7N VDDD VSS sg13g2_inv_1
+xu1 U1N TRIM8 TRIM7 TRIM6 VDDT VSS sg13g2_nor3_1
+xu2 U2N TRIM8 TRIM7 VDDT VSS sg13g2_nor2_1
+xu3 U3N TRIM7 TRIM6 TRIM8 VDDT VSS sg13g2_a21oi_1
+xu5 U5N TRIM7 TRIM6 TRIM8 VDDT VSS sg13g2_o21ai_1
+xu6 U6N TRIM8 TRIM7 VDDT VSS sg13g2_nand2_1
+xu7 U7N TRIM8 TRIM7 TRIM6 VDDT VSS sg13g2_nand3_1
+xi1 U1 U1N VDDT VSS sg13g2_inv_1
+xi2 U2 U2N VDDT VSS sg13g2_inv_1
+xi3 U3 U3N VDDT VSS sg13g2_inv_1
+xi4 U4N TRIM8 VDDT VSS sg13g2_inv_1
+xi5 U5 U5N VDDT VSS sg13g2_inv_1
+xi6 U6 U6N VDDT VSS sg13g2_inv_1
+xi7 U7 U7N VDDT VSS sg13g2_inv_1
 
 * BINARY COMPLEMENTS
-xc5 B5N TRIM5 VDDD VSS sg13g2_inv_1
-xc4 B4N TRIM4 VDDD VSS sg13g2_inv_1
-xc3 B3N TRIM3 VDDD VSS sg13g2_inv_1
-xc2 B2N TRIM2 VDDD VSS sg13g2_inv_1
-xc1 B1N TRIM1 VDDD VSS sg13g2_inv_1
-xc0 B0N TRIM0 VDDD VSS sg13g2_inv_1
+xc5 B5N TRIM5 VDDT VSS sg13g2_inv_1
+xc4 B4N TRIM4 VDDT VSS sg13g2_inv_1
+xc3 B3N TRIM3 VDDT VSS sg13g2_inv_1
+xc2 B2N TRIM2 VDDT VSS sg13g2_inv_1
+xc1 B1N TRIM1 VDDT VSS sg13g2_inv_1
+xc0 B0N TRIM0 VDDT VSS sg13g2_inv_1
 
 * REFERENCE
 * Every source is a stack of one 0.5 um x 10 um unit under one 0.5 um x 1 um cascode finger, repeated, so
@@ -100,7 +105,7 @@ xr0 SN B0N E0 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2
 * One unit always flows into TRIMN, so code 256 leaves 256 units on each side.
 xf FF RG VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ 1 unit
 xfc EF ITRIM FF VSS sg13_lv_nmos w=0.5u l=1u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ 1 cascode finger
-xfs SN VDDD EF VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ always on, matches the steering drop
+xfs SN VDDT EF VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ on while converting, matches the steering drop
 
 * POWER-DOWN LEVELS
 * Each node between a unit and its cascode would float in PD, with both devices off.

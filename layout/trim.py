@@ -495,9 +495,28 @@ def draw():
         rect(top, "Metal3", x - 0.145, bottom, x + 0.145, trunk_top[net])
         label(top, net, "Metal3", x, bottom + 0.2)
 
+    # DECODE SUPPLY HEADER
+    # The cells' rail strap is the switched supply; VDDD reaches it only through the header, over the VSS
+    # strap on Metal1.
+    hx, hy = SLICE_X + 2.1, SLICE_Y - 2.0  # activ top
+    strap = (SLICE_X - 1.4, SLICE_X - 1.0)
+    place(top, kit.device("pmos", w="0.5u", l="0.13u", ng="1"), hx, hy - 0.5)
+    place(top, kit.device("ntap1", w="1u", l="1u"), hx - 1.8, hy - 0.6)
+    rect(top, "NWell", hx - 2.04, hy - 0.84, hx + 1.12, hy + 0.64)
+    rect(top, "Metal1", strap[0], hy - 0.45, hx + 0.23, hy - 0.15)
+    via(top, strap[0], hy - 0.45, strap[1], hy - 0.15, "Metal1", "Metal2")
+    rect(top, "Metal1", hx + 0.58, hy, hx + 0.74, hy + 1.1)
+    rect(top, "Metal1", strap[0], hy + 0.8, hx + 0.74, hy + 1.1)
+    via(top, strap[0], hy + 0.8, strap[1], hy + 1.1, "Metal1", "Metal2")
+    gx, gy = gate_contact(top, hx, hy)
+    pad(top, gx, gy, "Metal1", "Metal3", stretch="+y")
+    rect(top, "Metal3", gx - 0.145, bottom + 0.2, gx + 0.145, gy)
+    pad(top, gx, bottom + 0.35, "Metal3", "Metal4", h=0.3)
+
     # SUPPLIES
     rect(top, "Metal2", SLICE_X - 0.7, bottom, SLICE_X - 0.3, slices_top + 0.145)
-    rect(top, "Metal2", SLICE_X - 1.4, bottom, SLICE_X - 1.0, slices_top - SLICE_HEIGHT + 0.145)
+    rect(top, "Metal2", strap[0], bottom, strap[1], hy - 0.15)
+    rect(top, "Metal2", strap[0], hy + 0.8, strap[1], slices_top - SLICE_HEIGHT + 0.145)
     label(top, "VSS", "Metal2", SLICE_X - 0.5, bottom + 0.2)
     label(top, "VDDD", "Metal2", SLICE_X - 1.2, bottom + 0.2)
     label(top, "ITRIM", "Metal3", sum(ITRIM_STRAP) / 2, SLICE_Y - 2.8)

@@ -118,7 +118,7 @@ differentially with Cs = 1 pF) is not yet in the model.
 | pavleak_bias | 25 | IBIAS mirror, 5:1 speed ratio, VBCM replica, PD gating |
 | pavleak_ota | 17 | folded cascode, 13 uA in fast mode |
 | pavleak_cmfb | 44 | switched-capacitor CMFB with power-down preset |
-| pavleak_trim | 137 | 9-bit offset-binary current trim, thermometer-coded upper bits |
+| pavleak_trim | 138 | 9-bit offset-binary current trim, thermometer-coded upper bits, decode supply cut in power-down |
 | pavleak_sc | 46 | capacitors, bottom-plate switches, Ci reset, input and DAC/test muxes |
 | pavleak_comp | 31 | StrongARM latch, SR latch, DOUT buffer, output inverters cut in power-down |
 | pavleak_clkgen | 56 | start latch, non-overlapping phases, strobe, clock gate |

@@ -40,8 +40,8 @@ configuration with the bias's layout key, on commit 5a2aaf8), wake at tt gave 1.
 ota_pm and cm_pm at fast 76.6 and 83.3 deg, as with the schematic bias; ota_gain at fast and slow_cold moved by
 0.1 dB or less; trim_range at slow_cold read 7.27 mV.
 
-The trim's extraction holds 3,675 MOS fingers. layout/reduce.py merges parallel fingers and drops the
-shorted dummies, which leaves 137 devices and every one of Magic's 667 capacitors (`make extract`, into
+The trim's extraction holds 3,676 MOS fingers. layout/reduce.py merges parallel fingers and drops the
+shorted dummies, which leaves 138 devices and every one of Magic's 682 capacitors (`make extract`, into
 build/reduced/). signoff checks that this netlist matches the schematic.
 
 Largest couplings between signal nets, read from the extracted netlists of commit 75d4bfa:
