@@ -302,3 +302,9 @@ the work on the trim referred to gm, after the model, the flow and the planted f
        old sequencer, which was mended: the next SEL_IN is chosen at the falling edge and registered at the
        rising one, SEL_REF registered at the falling edge.
      - logic_bench (the timing rule on every code edge) and the count and wake runs through the sequencer.
+   * - ipd codes
+     - ipd ran at trim code 256 only, while codes 255 and 511 drew 508 and 518 nA at ff 105 C through the
+       decode's cells on VDDD.
+     - low
+     - A header cuts the decode's supply in PD.
+     - ipd_codes (codes 255 and 511).

@@ -23,12 +23,13 @@ From the CI run of commit 639e666 on 2026-12-25 (`.ci/run` on a clean clone with
 check of `signoff run signoff/pavleak.toml` 12:12 to 13:40 UTC, 87.9 minutes, runs/ci_time.md). No run stopped,
 and every binding row has a figure at every corner. That run ended SIGNOFF FAIL only because two pending rows,
 kcount and conversion_residue, had nothing failing under them any more; commit 8fb8355 removes them, and its own
-CI run's verdict and time are at the end of this section. Every figure here is from that run: "extracted, trim
-schematic" means the bias, OTA, CMFB and switched-capacitor network from their drawn layouts (Magic,
-capacitance only) with the trim, comparator, clock generator and drivers as schematics, since
-signoff/pavleak.toml simulates the trim as a schematic; the trim runs drawn only in signoff/core.toml. The full
-lists of corners and project rows are in build/signoff/pavleak/spec/table.md after a run. Crossings beyond the
-four corners (split supplies among them) are in doc/crossings.md, and are from schematics.
+CI run's verdict and time are at the end of this section. Every figure here is from that run, except the two
+power-down rows, which name their own runs. "Extracted, trim schematic" means the bias, OTA, CMFB and
+switched-capacitor network from their drawn layouts (Magic, capacitance only) with the trim, comparator, clock
+generator and drivers as schematics, since signoff/pavleak.toml simulates the trim as a schematic; the trim runs
+drawn only in signoff/core.toml. The full lists of corners and project rows are in
+build/signoff/pavleak/spec/table.md after a run. Crossings beyond the four corners (split supplies among them)
+are in doc/crossings.md, which says which netlists each run used.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -46,7 +47,8 @@ four corners (split supplies among them) are in doc/crossings.md, and are from s
 | wake_fast, release to first valid decision | <= 2 us | 2.52 us; 1.51 and 1.00 us at fast, 1.52 us at tt on a falling-edge release | slow and slow_cold, edge 0 | extracted, trim schematic | unmet, pending |
 | wake_slow (stretch) | <= 20 us | 12.02 us at slow and slow_cold, 8.01 us at tt; no figure at fast | fast | extracted, trim schematic | unmet at fast |
 | idd_fast, VDDA current converting | <= 40 uA | 21.0 uA | tt | extracted, trim schematic | met |
-| ipd, power-down current of every pin | <= 500 nA | 473.9 nA, without the sequencer's cells | fast, 105 C | extracted, trim schematic | met |
+| ipd, power-down current of every pin, trim code 256 | <= 500 nA | 375.92 nA, without the sequencer's cells (runs/ipd_codes.md, commit 31a4743) | fast, 105 C | extracted, trim schematic | met |
+| ipd_codes (project row), the same at trim codes 255 and 511 | <= 500 nA | 381.78 nA at code 511, the worst of all 512 codes (runs/ipd_codes.md, commit 31a4743) | fast, 105 C, code 511 | extracted, trim schematic | met |
 | kcount, count against the model from block parameters | <= 3 | 1 (9 against 10); 0 at tt, slow_cold and fast (K 60, 72, 105) | slow | extracted, trim schematic, and model | met |
 | model_mean, model against transistors | <= 1.6 %FS | not built | | | pending |
 | model_sndr (stretch) | >= 60 dB | not built | | | pending |

@@ -1,8 +1,8 @@
 # Crossings of the ranges
 
 Each block's shortest bench at the corners where the specification's ranges cross beyond the four CI corners,
-run outside CI. All figures are from the schematic netlists. The corners are defined in
-crossings/crossings.toml; `make crossings` runs the whole set.
+run outside CI. All figures are from the schematic netlists, except where a run below says that it had
+leaves extracted. The corners are defined in crossings/crossings.toml; `make crossings` runs the whole set.
 
 | Corner | Process | VDDA | VDDD | Temperature | Passives (res, cap, hbt) |
 |---|---|---|---|---|---|
@@ -25,7 +25,9 @@ All on 2026-12-24, one command per corner, started by hand with the commands tha
   split_low_analog and split_low_digital ran the deck of commit 9d65761 (the CMC servo); at the other three
   corners it ran the bisection of 915406c, which converged there.
 - ipd: `signoff sim crossings/crossings.toml ipd --corner CORNER -j 1`, on commit 915406c, and again on
-  2026-12-25 on commit 61509a4 after the mend of the supply crossings.
+  2026-12-25 on commit 61509a4 after the mend of the supply crossings. On 2026-12-26 on commit 31a4743, after
+  the trim's decode got its power-down header, at codes 255, 256 and 511 (`--at code=255,256,511`), with the
+  bias, OTA, CMFB and switched-capacitor network extracted and the trim a schematic.
 - mean128: `signoff sim crossings/crossings.toml mean128 --corner CORNER --at vin=-0.5,0,0.5 -j 1`, on the
   design of commit e414847.
 
@@ -51,12 +53,12 @@ All on 2026-12-24, one command per corner, started by hand with the commands tha
 | Figure (row) | Limit | VDDA 1.08 V, VDDD 1.32 V | VDDA 1.32 V, VDDD 1.08 V |
 |---|---|---|---|
 | 128-bit mean error, vin -0.5, 0, +0.5 FS, tt (conversion) | <= 2 %FS | 0, 0, 0 %FS | 0, 0 %FS; +0.5 FS not measured |
-| Power-down current, every pin, ff 105 C (ipd), commit 61509a4 | <= 500 nA | 462.55 nA (VDDD 312.8, VDDA 110.4, IBIAS 26.7 nA) | 379.57 nA (VDDD 206.3, VDDA 130.3, IBIAS 30.0 nA) |
+| Power-down current, every pin, ff 105 C (ipd), commit 31a4743, worst of trim codes 255, 256 and 511 | <= 500 nA | 365.00 nA at code 511 (VDDD 216.4, VDDA 107.7, IBIAS 22.9 nA) | 294.21 nA at code 511 (VDDD 127.5, VDDA 126.9, IBIAS 25.7 nA) |
 | The same on commit 915406c, before the mend | <= 500 nA | 1108.7 nA (VDDD 977.0 nA, VDDA 92.5 nA) | 3355.9 nA (VDDA 3114.9 nA, VDDD 198.6 nA) |
 
 ## What misses, and what is open
 
-- **ipd at split supplies: missed by 2.2 and 6.7 times on commit 915406c, met on 61509a4.** Logic levels
+- **ipd at split supplies: missed by 2.2 and 6.7 times on commit 915406c, met from 61509a4 on.** Logic levels
   crossed between VDDA and VDDD in power-down without a level shift: PMOS on VDDA had gates driven from
   VDDD, and the comparator's output inverters on VDDD took inputs held at VDDA. The cause, how it was
   found and the mend are in the failure note on power-down current at split supplies (doc/failures/).

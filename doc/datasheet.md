@@ -98,7 +98,7 @@ lists every row with its limit and status.
 | 128-bit mean error at -0.5, 0, +0.5 FS | 0 %FS | 0 %FS | every corner |
 | 128-bit mean with the integrator's residue | 0.031 %FS | 0.058 %FS | ss 1.08 V 105 C, +0.5 FS |
 | VDDA current, fast mode, converting | 21.0 uA | | tt |
-| Power-down current, every pin, CLK running | | 473.9 nA with equal supplies; 462.6 and 379.6 nA at split supplies (schematic) | ff 105 C |
+| Power-down current, every pin, CLK running | | 381.8 nA at trim code 511, the worst of all 512 codes; at split supplies 365.0 and 294.2 nA, worst of codes 255, 256 and 511 (runs/ipd_codes.md, commit 31a4743) | ff 105 C, code 511 |
 | Wake to the first valid decision, fast mode | 1.52 us (falling edge), 2.02 us (rising edge) | 2.52 us | ss 1.08 V, 105 C and -40 C, falling edge |
 | Discharge count against the model (kcount) | 0 counts (K = 60) | 1 count (K = 9 against 10) | ss 1.08 V 105 C |
 
