@@ -1,11 +1,12 @@
 # pavleak
 
 pavleak is a single-bit, first-order switched-capacitor delta-sigma modulator in IHP SG13G2 for the
-housekeeping channel of a power-management chip. It converts rail voltages and sense currents in bursts, wakes
-from power-down in 2 us, and measures its own integrator leakage p with one DC test level: the integrator is
-charged by the test level in one cycle of every 32 with the feedback zeroed (phase I), then discharged with the
-test level as the DAC reference while a sequencer counts the run k (phase II). A solver on the tester side
-fits p and the residual offset from the counts of both polarities.
+housekeeping channel of a power-management chip. It converts rail voltages and sense currents in bursts, is
+specified to wake from power-down in 2 us, which it does not yet meet at every corner, and measures its own
+integrator leakage p with one DC test level: the integrator is charged by the test level in one cycle of every
+32 with the feedback zeroed (phase I), then discharged with the test level as the DAC reference while a
+sequencer counts the run k (phase II). A solver on the tester side fits p and the residual offset from the
+counts of both polarities.
 
 ```
  INP/INN --[input mux]--+            +----------------------------- BIT -----+
@@ -23,11 +24,11 @@ From the CI run of commit 639e666 on 2026-12-25 (`.ci/run` on a clean clone with
 check of `signoff run signoff/pavleak.toml` 12:12 to 13:40 UTC, 87.9 minutes, runs/ci_time.md). No run stopped,
 and every binding row has a figure at every corner. That run ended SIGNOFF FAIL only because two pending rows,
 kcount and conversion_residue, had nothing failing under them any more; commit 8fb8355 removes them, and its own
-CI run's verdict and time are at the end of this section. Every figure here is from that run, except the two
-power-down rows, which name their own runs. "Extracted, trim schematic" means the bias, OTA, CMFB and
-switched-capacitor network from their drawn layouts (Magic, capacitance only) with the trim, comparator, clock
-generator and drivers as schematics, since signoff/pavleak.toml simulates the trim as a schematic; the trim runs
-drawn only in signoff/core.toml. The full lists of corners and project rows are in
+CI run's verdict and time are at the end of this section. Every figure here is from that run, except those
+that name their own runs. "Extracted, trim schematic" means the bias, OTA, CMFB and switched-capacitor network
+from their drawn layouts (Magic, capacitance only) with the trim, comparator, clock generator and drivers as
+schematics, since signoff/pavleak.toml simulates the trim as a schematic; the trim runs drawn only in
+signoff/core.toml. The full lists of corners and project rows are in
 build/signoff/pavleak/spec/table.md after a run. Crossings beyond the four corners (split supplies among them)
 are in doc/crossings.md, which says which netlists each run used.
 
@@ -44,7 +45,7 @@ are in doc/crossings.md, which says which netlists each run used.
 | offset_trimmed, residual at the best code, 8 samples | <= 30 uV | 30.45 uV (every other corner under 25.3 uV) | slow, sample 3 | extracted, trim schematic | unmet, pending |
 | conversion_tt and conversion, 128-bit mean at -0.5, 0, +0.5 FS | <= 2 %FS | 0 %FS | every corner | extracted, trim schematic | met |
 | conversion_residue (project row), the mean with the integrator's residue | <= 0.8 %FS | 0.058 %FS | slow, +0.5 FS | extracted, trim schematic | met |
-| wake_fast, release to first valid decision | <= 2 us | 2.52 us; 1.51 and 1.00 us at fast, 1.52 us at tt on a falling-edge release | slow and slow_cold, edge 0 | extracted, trim schematic | unmet, pending |
+| wake_fast, release to first valid decision | <= 2 us | 2.52 us at the CI corners; met at ff -40 C (1.51 and 1.00 us) and at tt on a falling-edge release (1.52 us). Missed at ff 105 C too, at both supplies and on both edges, by more than at the CI corners: 2.51 and 3.01 us at 1.32 V, 3.51 and 4.01 us at 1.08 V (falling, rising edge; doc/crossings.md, commit 31a4743). There the output common mode sets the time | slow and slow_cold, edge 0; ff 1.08 V 105 C, edge 1 | extracted, trim schematic | unmet, pending |
 | wake_slow (stretch) | <= 20 us | 12.02 us at slow and slow_cold, 8.01 us at tt; no figure at fast | fast | extracted, trim schematic | unmet at fast |
 | idd_fast, VDDA current converting | <= 40 uA | 21.0 uA | tt | extracted, trim schematic | met |
 | ipd, power-down current of every pin, trim code 256 | <= 500 nA | 375.92 nA, without the sequencer's cells (runs/ipd_codes.md, commit 31a4743) | fast, 105 C | extracted, trim schematic | met |

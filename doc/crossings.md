@@ -30,6 +30,10 @@ All on 2026-12-24, one command per corner, started by hand with the commands tha
   bias, OTA, CMFB and switched-capacitor network extracted and the trim a schematic.
 - mean128: `signoff sim crossings/crossings.toml mean128 --corner CORNER --at vin=-0.5,0,0.5 -j 1`, on the
   design of commit e414847.
+- wake, by hand and not part of `make crossings`: `signoff sim crossings/crossings.toml wake --corner fast
+  --at temp=105 --at edge=E -j 1` (ff 1.32 V 105 C, the power-down row's corner) and `--corner ff_hot_low
+  --at edge=E`, for E = 0 and 1, on 2026-12-26 on commit 31a4743, with the bias, OTA, CMFB and
+  switched-capacitor network extracted and the trim a schematic.
 
 ## Block benches
 
@@ -56,7 +60,24 @@ All on 2026-12-24, one command per corner, started by hand with the commands tha
 | Power-down current, every pin, ff 105 C (ipd), commit 31a4743, worst of trim codes 255, 256 and 511 | <= 500 nA | 365.00 nA at code 511 (VDDD 216.4, VDDA 107.7, IBIAS 22.9 nA) | 294.21 nA at code 511 (VDDD 127.5, VDDA 126.9, IBIAS 25.7 nA) |
 | The same on commit 915406c, before the mend | <= 500 nA | 1108.7 nA (VDDD 977.0 nA, VDDA 92.5 nA) | 3355.9 nA (VDDA 3114.9 nA, VDDD 198.6 nA) |
 
+## Wake at fast and 105 C (wake_fast)
+
+| Figure (row) | Limit | ff 1.32 V 105 C | ff 1.08 V 105 C |
+|---|---|---|---|
+| Release to the first valid decision, falling edge (wake_fast) | <= 2 us | 2.51 us | 3.51 us |
+| Release to the first valid decision, rising edge (wake_fast) | <= 2 us | 3.01 us | 4.01 us |
+| Common mode off VCM at the decisions 1.5, 2.5, 3.5 us after a falling-edge release | within 10 mV | 16.2, 8.1 mV | 22.0, 12.9, 6.2 mV |
+| Common mode off VCM at the decisions 1.0, 2.0, 3.0, 4.0 us after a rising-edge release | within 10 mV | 26.5, 15.8, 7.7 mV | 32.9, 21.7, 12.6, 6.0 mV |
+
+Every bias line is within its 1 % window from the decision 1.5 us after a falling-edge release and 2.0 us after
+a rising one (ITRIM 0.09 and 0.02 mV off, against windows of 0.40 to 0.41 mV).
+
 ## What misses, and what is open
+
+- **wake_fast at ff 105 C: missed at both supplies and on both edges**, by more than at the CI corners (2.52 us
+  at worst there). The output common mode, not the trim's gate lines, sets the time at these corners: it is
+  still 16 to 22 mV off VCM 1.5 us after a falling-edge release and 8 to 13 mV off at 2.5 us, with every bias
+  line already within its window. The row is pending (signoff/pending, wake_fast).
 
 - **ipd at split supplies: missed by 2.2 and 6.7 times on commit 915406c, met from 61509a4 on.** Logic levels
   crossed between VDDA and VDDD in power-down without a level shift: PMOS on VDDA had gates driven from

@@ -20,7 +20,7 @@ and drivers as schematics, unless it says that it comes from the model or from s
 | INP, INN | in | VCM +- 0.25 V | differential input, also the test level in the leakage test |
 | VREFP, VREFN | in | VCM +- 0.125 V | DAC references; full scale FS = VREFP - VREFN = 0.25 V |
 | VCM | in | 0.55 V | analog ground, OTA input and output common mode |
-| IBIAS | in | 1 uA into the pin | bias current from the PMU |
+| IBIAS | in | 1 uA into the pin, from a source whose compliance is at most VDDA | bias current from the PMU |
 | CLK | in | VDDD | 1 MHz (SPEED = 1) or 125 kHz (SPEED = 0), high is phi1 |
 | SPEED | in | VDDD | 1 fast, 0 slow (bias / 5) |
 | PD | in | VDDD | 1 power-down: integrator reset, bias off, CMFB preset, clock gated |
@@ -54,13 +54,13 @@ sequencer counts CLK from the release, so by this rule (not simulated with the s
 should start two or more cycles after PD falls, or its first charging cycle finds the phases still stopped.
 
 **What the IP needs from the PMU.** The bias benches feed IBIAS from a model of the PMU's output on its own
-supply: 1 uA that falls smoothly to zero within a few tenths of a volt of that supply (the rig in
-benches/rig.inc), and the wake figures hold for a PMU that meets the same terms.
+supply, which the benches hold at VDDA: 1 uA that falls smoothly to zero within a few tenths of a volt of that
+supply (the rig in benches/rig.inc), and the wake figures hold for a PMU that meets the same terms.
 
 | Item | Requirement | Why |
 |---|---|---|
 | Current | 1 uA sourced into IBIAS, within 1 % 0.1 us after PD falls | the bias lines follow it |
-| Compliance | up to the PMU's supply; in PD the IP draws nothing and the pin rises there | the IP has no shunt on the pin in PD |
+| Compliance | at most VDDA (a PMU source on VDDA or a lower supply) | in PD the IP draws nothing and the pin rises to the compliance |
 | Capacitance on the IBIAS net outside the IP | at most 1.5 pF, PMU output, pad and route together | see below |
 | VCM | up in PD | the CMFB preset and the replica take their level from it |
 
@@ -99,12 +99,15 @@ lists every row with its limit and status.
 | 128-bit mean with the integrator's residue | 0.031 %FS | 0.058 %FS | ss 1.08 V 105 C, +0.5 FS |
 | VDDA current, fast mode, converting | 21.0 uA | | tt |
 | Power-down current, every pin, CLK running | | 381.8 nA at trim code 511, the worst of all 512 codes; at split supplies 365.0 and 294.2 nA, worst of codes 255, 256 and 511 (runs/ipd_codes.md, commit 31a4743) | ff 105 C, code 511 |
-| Wake to the first valid decision, fast mode | 1.52 us (falling edge), 2.02 us (rising edge) | 2.52 us | ss 1.08 V, 105 C and -40 C, falling edge |
+| Wake to the first valid decision, fast mode | 1.52 us (falling edge), 2.02 us (rising edge) | 2.52 us at the CI corners; 4.01 us at ff 1.08 V 105 C, outside them (below) | ss 1.08 V, 105 C and -40 C, falling edge; ff 1.08 V 105 C, rising edge |
 | Discharge count against the model (kcount) | 0 counts (K = 60) | 1 count (K = 9 against 10) | ss 1.08 V 105 C |
 
 The output common mode settles within 2.1 mV of VCM at every corner (the wake bench's cm_static_mv). The wake
-row is met at ff on both edges and at tt on a falling-edge release; elsewhere the trim reference's gate lines
-set it (runs/wake_fast.md). Each bias line's 1 % window, which the wake bench prints from a 1 % step of the
+row is met at ff -40 C on both edges and at tt on a falling-edge release, and at the other CI corners the trim
+reference's gate lines set it (runs/wake_fast.md). It is missed at ff 105 C too, at both supplies and on both
+edges, by more than at the CI corners, and there the output common mode sets the time: 2.51 and 3.01 us at
+1.32 V, 3.51 and 4.01 us at 1.08 V, for a release on a falling and on a rising edge (the crossings note, commit
+31a4743). Each bias line's 1 % window, which the wake bench prints from a 1 % step of the
 PMU's current at the corner, runs from 0.36 mV (NB at ff) to 1.13 mV (VCP at ss 105 C) of gate voltage. At the
 comparator's strobe the outputs read 0.878 of the integrator's state, since the CMFB's refresh caps join them
 with phi1 (the failure note on the count bench's state read); a single-bit decision does not feel it. Noise is
