@@ -496,8 +496,8 @@ def draw():
         label(top, net, "Metal3", x, bottom + 0.2)
 
     # DECODE SUPPLY HEADER
-    # The cells' rail strap is the switched supply; VDDD reaches it only through the header, over the VSS
-    # strap on Metal1.
+    # The cells' rail strap carries the switched supply, and VDDD reaches it only through the header. Both
+    # joins cross the VSS strap on Metal1.
     hx, hy = SLICE_X + 2.1, SLICE_Y - 2.0  # activ top
     strap = (SLICE_X - 1.4, SLICE_X - 1.0)
     place(top, kit.device("pmos", w="0.5u", l="0.13u", ng="1"), hx, hy - 0.5)
