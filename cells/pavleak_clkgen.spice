@@ -93,6 +93,32 @@ xnso STROBE SB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xpso STROBE SB VDDD VDDD sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ strobe pull-up
 
 * WIRE LOADS
+* Each local net without a load of its own carries about 2 fF of route. With device charge alone on the
+* start latch's and the gate stacks' nodes, ngspice stopped with a timestep too small where the latch
+* regenerates, at the CMFB preset's release and at CLK edges.
+xwia A VSS cparasitic c=2f
+xwiab AB VSS cparasitic c=2f
+xwinha NHA VSS cparasitic c=2f
+xwipha PHA VSS cparasitic c=2f
+xwiphp PHP VSS cparasitic c=2f
+xwien EN VSS cparasitic c=2f
+xwienb ENB VSS cparasitic c=2f
+xwinen NEN VSS cparasitic c=2f
+xwipen PEN VSS cparasitic c=2f
+xwicg CG VSS cparasitic c=2f
+xwincg NCG VSS cparasitic c=2f
+xwic C VSS cparasitic c=2f
+xwin1 N1 VSS cparasitic c=2f
+xwipn1 PN1 VSS cparasitic c=2f
+xwin2 N2 VSS cparasitic c=2f
+xwipn21 PN21 VSS cparasitic c=2f
+xwipn22 PN22 VSS cparasitic c=2f
+xwib1 B1 VSS cparasitic c=2f
+xwib2 B2 VSS cparasitic c=2f
+xwib1d B1D VSS cparasitic c=2f
+xwib2d B2D VSS cparasitic c=2f
+xwisb SB VSS cparasitic c=2f
+xwins NS VSS cparasitic c=2f
 xwph1 PH1 VSS cparasitic c=15f $ phase run to the drivers
 xwph2 PH2 VSS cparasitic c=15f $ phase run to the drivers
 xwph1d PH1D VSS cparasitic c=15f $ phase run to the drivers

@@ -13,7 +13,10 @@ writing its command file to the last file in its folder, with every core busy, s
 one core. That run's spec check took 87.9 minutes and ended SIGNOFF FAIL only on two pending rows that nothing
 failed under any more (kcount and conversion_residue, then removed); CI's whole time with pytest, the drawn
 core's check and signoff/core.toml is in README's results. The CI run of commit 8fb8355, on the same
-benches, cells and configurations, took 80.2 minutes of spec check (603 run-minutes, kcount last again).
+benches, cells and configurations, took 80.2 minutes of spec check (603 run-minutes, kcount last again). The CI
+run of commit ae6c7d1 took 101.1 minutes of spec check (773 run-minutes) and ended SIGNOFF FAIL: trim at slow
+sample 1 and the count deck at slow_cold stopped with a timestep too small (the failure note on the gear stall
+at the mirror gate). The clock generator's local nets have carried wire loads since.
 
 | Bench | Runs | Cycles a run | Run seconds, summed | Longest run, s | First start, min | Last end, min |
 |---|---|---|---|---|---|---|
@@ -110,8 +113,7 @@ the trapezoidal rule, or with trtol 14 and itl4 = 100 it runs through.
 ### What was taken
 
 Every stop above is at the IBIAS net within a few tens of nanoseconds of a falling CLK edge, where the
-conversion runs stalled before at reltol 1e-3 (the failure note on the gear stall at the mirror gate, whose
-cause is still not found). Loosening the time-step control moves where the solver meets that net, and no
+conversion runs stalled before at reltol 1e-3 (the failure note on the gear stall at the mirror gate). Loosening the time-step control moves where the solver meets that net, and no
 looser setting ran through every A/B run, so every whole-modulator bench keeps gear at reltol 1e-4 with
 trtol 7, and says so in the [spice] options of signoff/spice.toml. The saving on offer, 15 to 20 % of CPU at
 trtol 14 to 25, did not carry that risk in a check where a stopped run gives no figure.
