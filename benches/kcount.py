@@ -590,21 +590,49 @@ def check_gain(gain, ratio):
 
 # RUNS
 
+# A run that stops with a timestep too small is run once more with a tighter tolerance. Such stops come
+# at the IBIAS net in a quiet stretch of a cycle, where no source moves, and whether a run meets one turns
+# on its time points (the failure note on the gear stall at the mirror gate). The rerun takes other time
+# points and no looser setting: the kcount trim deck that stopped at slow_cold gave the same offsets
+# within 0.01 uV at reltol 8e-5 and 5e-5 and at trtol 5. A rerun that stops too fails the bench.
+RETRY_OPTION = ".option reltol=5e-5"
+STALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+
+
 def simulate(name, text):
-    """One ngspice run in the bench's folder. Returns its log and the CPU seconds it took."""
+    """One ngspice run in the bench's folder, run again tighter if it stopped. Returns its log."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    path = folder / f"{name}.sp"
-    path.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    log, returncode = run_ngspice(folder, name, text)
+    stall = STALL.search(log)
+    if stall:
+        print(f"{name}_stall_us = {float(stall[1]) * 1e6:.5f}")
+        log, returncode = run_ngspice(folder, f"{name}_retry", tightened(text))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    ran = f"{name}_retry" if stall else name
     bad = errors(log)
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name}: {bad[:1] or done.returncode}; see {path.with_suffix('.log')}")
+    if returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {ran}: {bad[:1] or returncode}; see {folder / ran}.log")
     print(f"{name}_cpu_s = {cpu:.0f}")
     return log
+
+
+def run_ngspice(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    return log, done.returncode
+
+
+def tightened(text):
+    """The deck with RETRY_OPTION after the header's include, which sets the project's tolerances."""
+    lines = text.split("\n")
+    at = [i for i, line in enumerate(lines) if line == f".include {os.environ['SIGNOFF_HEADER']}"]
+    if len(at) != 1:
+        raise BenchError("the deck to run again has no single include of the signoff header")
+    return "\n".join(lines[:at[0] + 1] + [RETRY_OPTION] + lines[at[0] + 1:])
 
 
 def errors(log):

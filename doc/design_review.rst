@@ -236,7 +236,7 @@ the work on the trim referred to gm, after the model, the flow and the planted f
      - high
      - Open. The trim referred to gm (a poly string across FS into scaled copies of the input pair) is the
        next work on the trim, after the model, the flow and the planted faults.
-     - Not yet: signoff/pending (trim_step, trim_wake, wake_fast, offset_trimmed).
+     - Not yet: signoff/pending (trim_step, trim_wake, wake_fast); offset_trimmed holds by 0.34 uV.
    * - DC2
      - The sequencer's cells sit on a live VDDD in PD, which would take the power-down budget several times
        over; ipd passes only because the bench has no sequencer.

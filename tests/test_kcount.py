@@ -404,6 +404,70 @@ def test_errors_catch_a_failed_measure():
     assert kcount.errors("state = 1e-3\nNote: Dynamic gmin stepping completed\n") == []
 
 
+
+# RERUN OF A STOPPED RUN
+
+STOPPED = ("doAnalyses: TRAN:  Timestep too small; time = 1.54841e-05, timestep = 1.25e-20: trouble with node "
+           "\"ibias\"\nError: measure  y_turn_m  find(AT) : out of interval\n")
+CLEAN = "residual_uv = 5.37\nNote: Simulation executed from .control section\n"
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """ngspice replaced by a list of logs, one a run; records each deck it was given."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    runs = {"logs": [], "decks": []}
+
+    def run(command, **kwargs):
+        runs["decks"].append(open(command[-1]).read())
+        return kcount.subprocess.CompletedProcess(command, 0, runs["logs"].pop(0), "")
+
+    monkeypatch.setattr(kcount.subprocess, "run", run)
+    return runs
+
+
+def deck_text(tmp_path):
+    return f"title\n.include {tmp_path / 'header.spice'}\n.include cells.spice\nbody\n.end\n"
+
+
+def test_a_stopped_run_runs_again_tighter_after_the_header(fake_ngspice, tmp_path, capsys):
+    fake_ngspice["logs"] = [STOPPED, CLEAN]
+    assert kcount.simulate("trim", deck_text(tmp_path)) == CLEAN
+    first, second = fake_ngspice["decks"]
+    assert kcount.RETRY_OPTION not in first
+    lines = second.split("\n")
+    assert lines[2] == kcount.RETRY_OPTION and lines[1] == f".include {tmp_path / 'header.spice'}"
+    assert (tmp_path / "trim.log").read_text() == STOPPED
+    assert (tmp_path / "trim_retry.log").read_text() == CLEAN
+    assert "trim_stall_us = 15.48410" in capsys.readouterr().out
+
+
+def test_a_clean_run_runs_once(fake_ngspice, tmp_path):
+    fake_ngspice["logs"] = [CLEAN]
+    assert kcount.simulate("block", deck_text(tmp_path)) == CLEAN
+    assert len(fake_ngspice["decks"]) == 1
+
+
+def test_a_rerun_that_stops_again_fails(fake_ngspice, tmp_path):
+    fake_ngspice["logs"] = [STOPPED, STOPPED]
+    with pytest.raises(kcount.BenchError, match="trim_retry"):
+        kcount.simulate("trim", deck_text(tmp_path))
+
+
+def test_another_error_is_not_run_again(fake_ngspice, tmp_path):
+    fake_ngspice["logs"] = ["Error: unknown subckt: xdut pavleak\n", CLEAN]
+    with pytest.raises(kcount.BenchError, match="unknown subckt"):
+        kcount.simulate("count", deck_text(tmp_path))
+    assert len(fake_ngspice["decks"]) == 1
+
+
+def test_a_deck_without_the_header_is_not_run_again(fake_ngspice, tmp_path):
+    fake_ngspice["logs"] = [STOPPED, CLEAN]
+    with pytest.raises(kcount.BenchError, match="header"):
+        kcount.simulate("trim", "title\n.include other.spice\nbody\n.end\n")
+
+
 # CHARGE
 
 @pytest.mark.parametrize("p, charge", [(0.995, 1), (0.999, 2), (0.9995, 3), (0.9998, 4), (0.9999, 6)])

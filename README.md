@@ -42,14 +42,14 @@ are in doc/crossings.md, which says which netlists each run used.
 | trim_range, offset nulled each way | >= 6 mV | 7.27 mV | slow_cold | extracted, trim schematic | met |
 | trim_step (project row), largest step between codes, 8 samples | <= 50 uV | 91.4 uV | tt, sample 1 | extracted, trim schematic | unmet, pending |
 | trim_wake (project row), trim current within 1 % after release | <= 0.9 us | 1.66 us | slow | extracted, trim schematic | unmet, pending |
-| offset_trimmed, residual at the best code, 8 samples | <= 30 uV | 30.45 uV (every other corner under 25.3 uV) | slow, sample 3 | extracted, trim schematic | unmet, pending |
+| offset_trimmed, residual at the best code, 8 samples | <= 30 uV | 29.66 uV, 0.34 uV inside the row, since the trim's step at slow leaves no nearer code (CI run of 9560221, runs/offset_trimmed.md run 8); every other corner under 25.2 uV | slow, sample 3 | extracted, trim schematic | met |
 | conversion_tt and conversion, 128-bit mean at -0.5, 0, +0.5 FS | <= 2 %FS | 0 %FS | every corner | extracted, trim schematic | met |
 | conversion_residue (project row), the mean with the integrator's residue | <= 0.8 %FS | 0.058 %FS | slow, +0.5 FS | extracted, trim schematic | met |
 | wake_fast, release to first valid decision | <= 2 us | 2.52 us at the CI corners; met at ff -40 C (1.51 and 1.00 us) and at tt on a falling-edge release (1.52 us). Missed at ff 105 C too, at both supplies and on both edges, by more than at the CI corners: 2.51 and 3.01 us at 1.32 V, 3.51 and 4.01 us at 1.08 V (falling, rising edge; doc/crossings.md, commit 31a4743). There the output common mode sets the time | slow and slow_cold, edge 0; ff 1.08 V 105 C, edge 1 | extracted, trim schematic | unmet, pending |
 | wake_slow (stretch) | <= 20 us | 12.02 us at slow and slow_cold, 8.01 us at tt; no figure at fast | fast | extracted, trim schematic | unmet at fast |
 | idd_fast, VDDA current converting | <= 40 uA | 21.0 uA | tt | extracted, trim schematic | met |
-| ipd, power-down current of every pin, trim code 256 | <= 500 nA | 375.92 nA, without the sequencer's cells (runs/ipd_codes.md, commit 31a4743) | fast, 105 C | extracted, trim schematic | met |
-| ipd_codes (project row), the same at trim codes 255 and 511 | <= 500 nA | 381.78 nA at code 511, the worst of all 512 codes (runs/ipd_codes.md, commit 31a4743) | fast, 105 C, code 511 | extracted, trim schematic | met |
+| ipd, power-down current of every pin, trim code 256 | <= 500 nA | 376.33 nA, without the sequencer's cells (CI run of 9560221) | fast, 105 C | extracted, trim schematic | met |
+| ipd_codes (project row), the same at trim codes 255 and 511 | <= 500 nA | 382.19 nA at code 511 (CI run of 9560221), the worst of all 512 codes in the sweep of commit 31a4743 (runs/ipd_codes.md) | fast, 105 C, code 511 | extracted, trim schematic | met |
 | kcount, count against the model from block parameters | <= 3 | 1 (9 against 10); 0 at tt, slow_cold and fast (K 60, 72, 105) | slow | extracted, trim schematic, and model | met |
 | model_mean, model against transistors | <= 1.6 %FS | not built | | | pending |
 | model_sndr (stretch) | >= 60 dB | not built | | | pending |
@@ -64,6 +64,13 @@ spec check 80.2 minutes, 603 run-minutes, kcount last). `signoff run signoff/cor
 ERROR, because build/signoff/core held files that a stopped process of the earlier CI run, killed too late,
 had written into the new clone; run again in that clone with that folder removed (an empty HOME, 7.5 minutes), it
 ended SIGNOFF PASS.
+
+The CI run of commit 9560221 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 08:11 to 09:47 UTC on
+2026-12-26, 95 minutes in all): pytest passed; `signoff run signoff/pavleak.toml` ended SIGNOFF FAIL after 86.0
+minutes of spec check, because the count bench's trim deck at slow_cold stopped with a timestep too small (the
+failure note on the gear stall at the mirror gate), so kcount had no figure there; every other run gave one, and
+offset_trimmed was met at 29.66 uV, so its pending row is gone. `signoff run signoff/core.toml` ended SIGNOFF PASS.
+The count bench now runs a stopped deck once more at reltol 5e-5.
 
 signoff/core.toml on the drawn leaves (the trim's netlist reduced by layout/reduce.py): DRC clean, LVS
 matched, the planted layout fault caught, and ota_gain_drawn 60.72 dB (slow, fast mode), sc_ron_drawn 3.46 kohm

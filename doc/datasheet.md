@@ -93,12 +93,12 @@ lists every row with its limit and status.
 | Integrator settling to 0.1 %, 0.375 V step | 333.6 ns | 368.5 ns | ss 1.08 V 105 C |
 | Trim range, each direction (trim schematic) | 9.77 mV | 7.27 mV | slow_cold |
 | Largest trim step, 8 samples (trim schematic) | | 91.4 uV (over the 50 uV row) | tt, sample 1 |
-| Residual offset at the best code, 8 samples (trim schematic) | 23.1 uV (worst of 8 at tt) | 30.45 uV (over the 30 uV row) | ss 1.08 V 105 C, sample 3 |
+| Residual offset at the best code, 8 samples (trim schematic) | 25.1 uV (worst of 8 at tt) | 29.66 uV (0.34 uV inside the 30 uV row), CI run of 9560221 | ss 1.08 V 105 C, sample 3 |
 | Comparator offset sigma | 3.40 mV | | tt, 16 samples |
 | 128-bit mean error at -0.5, 0, +0.5 FS | 0 %FS | 0 %FS | every corner |
 | 128-bit mean with the integrator's residue | 0.031 %FS | 0.058 %FS | ss 1.08 V 105 C, +0.5 FS |
 | VDDA current, fast mode, converting | 21.0 uA | | tt |
-| Power-down current, every pin, CLK running | | 381.8 nA at trim code 511, the worst of all 512 codes; at split supplies 365.0 and 294.2 nA, worst of codes 255, 256 and 511 (runs/ipd_codes.md, commit 31a4743) | ff 105 C, code 511 |
+| Power-down current, every pin, CLK running | | 382.2 nA at trim code 511 (CI run of 9560221); code 511 was the worst of all 512 codes, and at split supplies 365.0 and 294.2 nA the worst of codes 255, 256 and 511, on commit 31a4743 (runs/ipd_codes.md) | ff 105 C, code 511 |
 | Wake to the first valid decision, fast mode | 1.52 us (falling edge), 2.02 us (rising edge) | 2.52 us at the CI corners; 4.01 us at ff 1.08 V 105 C, outside them (below) | ss 1.08 V, 105 C and -40 C, falling edge; ff 1.08 V 105 C, rising edge |
 | Discharge count against the model (kcount) | 0 counts (K = 60) | 1 count (K = 9 against 10) | ss 1.08 V 105 C |
 

@@ -7,16 +7,21 @@ decks, and the count bench's script, states its cycles in a comment; runs/ci_tim
 
 ## The table of a CI run
 
-From the run folders of the CI run of commit 639e666 on 2026-12-25 (`.ci/run` on a clean clone with an empty
-HOME, 8 cores), tabulated by `python3 runs/ci_time.py build/signoff/pavleak`. A run's seconds are from signoff
-writing its command file to the last file in its folder, with every core busy, so they stand for CPU seconds of
-one core. That run's spec check took 87.9 minutes and ended SIGNOFF FAIL only on two pending rows that nothing
-failed under any more (kcount and conversion_residue, then removed); CI's whole time with pytest, the drawn
-core's check and signoff/core.toml is in README's results. The CI run of commit 8fb8355, on the same
-benches, cells and configurations, took 80.2 minutes of spec check (603 run-minutes, kcount last again). The CI
-run of commit ae6c7d1 took 101.1 minutes of spec check (773 run-minutes) and ended SIGNOFF FAIL: trim at slow
-sample 1 and the count deck at slow_cold stopped with a timestep too small (the failure note on the gear stall
-at the mirror gate). The clock generator's local nets have carried wire loads since.
+From the run folders of the CI run of commit 639e666 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME,
+8 cores), tabulated by `python3 runs/ci_time.py build/signoff/pavleak`. A run's seconds are from signoff writing
+its command file to the last file in its folder, with every core busy, so they stand for CPU seconds of one core.
+That run's spec check took 87.9 minutes and ended SIGNOFF FAIL only on two pending rows that nothing failed under
+any more (kcount and conversion_residue, then removed); CI's whole time with pytest, the drawn core's check and
+signoff/core.toml is in README's results. The CI run of commit 8fb8355, on the same benches, cells and
+configurations, took 80.2 minutes of spec check (603 run-minutes, kcount last again). The CI run of commit ae6c7d1
+took 101.1 minutes of spec check (773 run-minutes) and ended SIGNOFF FAIL: trim at slow sample 1 and the count deck
+at slow_cold stopped with a timestep too small (the failure note on the gear stall at the mirror gate). The clock
+generator's local nets have carried wire loads since. The CI run of commit 9560221 took 86.0 minutes of spec check
+and ended SIGNOFF FAIL: the count bench's trim deck at slow_cold stopped 15.4841 us in, in a quiet stretch 4 ns
+after a stop of the deck's own, so that corner's count and leak decks did not run and the time is short by them;
+for its last 25 minutes up to four runs of the working session shared the 8 cores. Its other runs, the trim bench's
+32 among them, gave figures. The count bench has since run a stopped deck once more at reltol 5e-5
+(benches/kcount.py, RUNS); the benches that signoff runs itself have no such rerun.
 
 | Bench | Runs | Cycles a run | Run seconds, summed | Longest run, s | First start, min | Last end, min |
 |---|---|---|---|---|---|---|

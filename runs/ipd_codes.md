@@ -42,3 +42,12 @@ VDDD stays within 207.28 to 207.57 nA. What still follows the code is the trim p
 |---|---|---|---|
 | split_low_analog_hot (VDDA 1.08 V, VDDD 1.32 V) | 363.09 nA | 359.12 nA | 365.00 nA |
 | split_low_digital_hot (VDDA 1.32 V, VDDD 1.08 V) | 293.74 nA | 292.65 nA | 294.21 nA |
+
+## The CI run of commit 9560221
+
+The clock generator's local nets carry 2 fF wire loads since that commit. In the CI run (`.ci/run` on a clean
+clone with an empty HOME, 2026-12-26) ipd read 376.33 nA at code 256 and ipd_codes 382.19 and 380.28 nA at codes
+511 and 255, 0.41 and 0.42 nA above the table. clk_gap's power-down current of the clock generator and drivers
+(fast, 105 C, schematic) read 95.71 nA on that commit and 95.30 nA on ae6c7d1 (`signoff sim
+signoff/pavleak.toml clk_gap --corner fast --at temp=105`), the same 0.41 nA, which points to some of the new loads
+charging with CLK in power-down (not traced further). The sweep of all 512 codes was not run again.

@@ -114,3 +114,21 @@ measured at every corner yet. tt and slow have not been run with the shunt. Ever
   61.7 uV either side).
 - tt sample 5, 35.15 uV on the search before run 6, now reads 23.08 uV at code 258; its code 259 was read twice,
   in window 1 after a change from 256 and in window 4 after one from 257, at 25.97 and 25.86 uV.
+
+## Run 8, the CI run of commit 9560221
+
+- Date: 2026-12-26, `.ci/run` on a clean clone with an empty HOME (the search of run 6; the clock generator's
+  local nets carry their wire loads since this commit, and the trim's decode has its power-down header).
+
+| Corner | Residual of each sample (uV) | Largest |
+|---|---|---|
+| tt | 13.59, 0.67, 5.99, 0.52, 14.81, 2.33, 25.14, 12.67 | 25.14 (sample 7) |
+| slow | 26.54, 22.83, 29.66, 20.77, 6.90, 19.81, 17.71, 8.35 | 29.66 (sample 3) |
+| slow_cold | 15.49, 15.12, 13.46, 6.18, 4.42, 20.88, 1.93, 8.61 | 20.88 (sample 6) |
+| fast | 13.68, 13.38, 6.51, 5.10, 0.56, 9.06, 14.02, 18.95 | 18.95 (sample 8) |
+
+- Every run gave a figure; none stopped. The row is met, by 0.34 uV.
+- slow sample 3 reads -100.23, -31.86 and +29.66 uV at codes 264, 265 and 266, so its best code sits 29.66 uV
+  off: steps of 68.4 and 61.5 uV, the trim's step at slow (runs/trim_step.md). The same sample read -42.14 and
+  +30.45 uV at codes 264 and 265 in run 7, about 60 uV higher, before the decode's header and the clock
+  generator's wire loads; which of the two moved it was not run apart. The margin is small beside such a shift.

@@ -8,7 +8,8 @@ stalled later. A dump of the bias nodes before the stall showed the trapezoidal 
 mirrors' common source node and on the buffered PD line.
 
 Cause: first put down to the mirrors' common source node (RS), a large capacitance behind a low-resistance
-power-down switch; the runs of 2026-12-26 below place the stops at the clock generator's unloaded local nets.
+power-down switch; the runs of 2026-12-26 below tie some stops to the clock generator's unloaded local nets, and
+one to no switching event at all.
 
 Fix: every bench keeps the project's gear at reltol = 1e-4, which ran through, at about twice the CPU time.
 
@@ -34,3 +35,12 @@ lines already did. The same 40-run stress sets stopped 0 of 80 times with the lo
 and the stopped count deck ran through (count 72). The non-overlap gap rose by at most 0.3 ns (8.85 ns at
 slow_cold against a 10 ns bound). Copies of the fast conversion deck cut at 25 us still stopped in 4 of 12
 looser settings, so the benches keep gear at reltol 1e-4 with trtol 7.
+
+Seen again (CI run of 9560221, 2026-12-26): the count bench's trim deck at slow_cold stopped 15.4841 us in,
+"trouble with node ibias", 4 ns after one of the deck's own stops and 16 ns before a CLK rise. A copy of that deck
+stops at the same time point, and a dump of its last 10 ns shows nothing moving: every phase, the strobe, the
+comparator, the bias lines, HOLD and the decode's supply stand still, the last steps were 0.45 to 1.8 ns long,
+and the next step failed down to 1.25e-20 s. The same copy ran through at reltol 8e-5, at reltol 5e-5 and at
+trtol 5, with offsets within 0.01 uV of each other. The count bench (benches/kcount.py) now runs a deck that
+stops with a timestep too small once more at reltol 5e-5 and prints when the first run stopped; the benches run
+by signoff itself have no such rerun, and a stop there still fails the check.
