@@ -72,6 +72,13 @@ failure note on the gear stall at the mirror gate), so kcount had no figure ther
 offset_trimmed was met at 29.66 uV, so its pending row is gone. `signoff run signoff/core.toml` ended SIGNOFF PASS.
 The count bench now runs a stopped deck once more at reltol 5e-5.
 
+The CI run of commit dc2cc23, which adds that rerun and changes no cell (`.ci/run` on a clean clone with an empty
+HOME, 8 cores, 09:48 to 11:16 UTC on 2026-12-26, 88 minutes in all): pytest passed (370 tests);
+`signoff run signoff/pavleak.toml` ended SIGNOFF OPEN (31 of 38 items, every failing one on the pending list;
+spec check 79.4 minutes). The count bench's trim deck at slow_cold stopped at 15.4841 us as before and its rerun
+ran through; kcount read 1 count at slow (9 against 10) and 0 elsewhere (K 60, 72, 105 at tt, slow_cold and fast).
+Every other figure repeated the run of 9560221. `signoff run signoff/core.toml` ended SIGNOFF PASS.
+
 signoff/core.toml on the drawn leaves (the trim's netlist reduced by layout/reduce.py): DRC clean, LVS
 matched, the planted layout fault caught, and ota_gain_drawn 60.72 dB (slow, fast mode), sc_ron_drawn 3.46 kohm
 (slow_cold), cmfb_preset 0.36 to 0.73 us and trim_range_drawn 7.27 mV (slow_cold), all met.
@@ -85,7 +92,7 @@ On a fresh machine with the chip image, from a clone of this repository:
 
 | Command | What it does |
 |---|---|
-| `make wake SPEED=fast` | runs the path from power-down to the first valid bit on transistors at the typical corner and prints the wake time of each release edge; it exits non-zero while an edge misses the 2 us row, as the rising-edge release at tt does (2.0155 us, wake_fast in signoff/pending) |
+| `make wake SPEED=fast` | runs the path from power-down to the first valid bit on transistors at the typical corner and prints the wake time of each release edge; it exits non-zero while an edge misses the 2 us row, as the rising-edge release at tt does (2.0159 us on commit dc2cc23, wake_fast in signoff/pending) |
 | `make test` | runs the pytest suite, draws and extracts the core, runs our own LU.b and wide-metal check, then `signoff run` on signoff/pavleak.toml and signoff/core.toml, then prints `signoff/pending` |
 
 Other targets:
