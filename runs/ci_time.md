@@ -59,6 +59,25 @@ Block benches with no cycle count: clk_gap, cm_loop, comp_delay, comp_offset, dr
 - At 10 s a cycle, CI simulates about 2,900 whole-modulator cycles: mean128 1,584, the trim search 688, kcount
   about 550 (its count K is 9 to 105 cycles at the four corners), wake and wake_slow 144.
 
+## The CI run of commit dc2cc23
+
+`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-26, with one run of the working session (kcount at
+slow_cold) on a ninth process for its first 20 minutes: 88.3 minutes in all (pytest, drawing and extraction, the
+spec check, then signoff/core.toml), exit 0. The spec check took 79.3 minutes, 09:49:08 to 11:08:28 UTC, 619
+run-minutes over 159 runs, kcount last, tabulated by `python3 runs/ci_time.py build/signoff/pavleak` in that clone.
+The count bench's slow_cold run includes its trim deck's stop at 15.4841 us and the rerun at reltol 5e-5. The
+benches that set the time:
+
+| Bench | Runs | Run seconds, summed | Longest run, s | First start, min | Last end, min |
+|---|---|---|---|---|---|
+| mean128 | 12 | 16651 | 1500 | 19.9 | 67.5 |
+| trim | 32 | 6960 | 249 | 4.5 | 23.3 |
+| trim_range | 12 | 4217 | 443 | 3.3 | 76.4 |
+| kcount | 4 | 4021 | 1449 | 54.0 | 79.3 |
+| wake_slow | 8 | 1078 | 165 | 48.7 | 54.4 |
+
+The whole of CI is 28 minutes over the 60 it should take on 8 cores (signoff/pending, ci-time).
+
 ## Numerics by A/B
 
 Each whole-modulator bench runs with the project's gear at reltol 1e-4 and ngspice's trtol of 7. Looser
