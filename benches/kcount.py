@@ -590,10 +590,10 @@ def check_gain(gain, ratio):
 
 # RUNS
 
-# A run that stops with a timestep too small is run once more with a tighter tolerance. Such stops come
-# at the IBIAS net in a quiet stretch of a cycle, where no source moves, and whether a run meets one turns
-# on its time points (the failure note on the gear stall at the mirror gate). The rerun takes other time
-# points and no looser setting: the kcount trim deck that stopped at slow_cold gave the same offsets
+# A run that stops with a timestep too small is run once more with a tighter tolerance. Such stops name
+# the IBIAS net, and whether a run meets one turns on its time points; one came in a quiet stretch of a
+# cycle, where nothing switched (the failure note on the gear stall at the mirror gate). The rerun takes
+# other time points and no looser setting: the kcount trim deck that stopped at slow_cold gave the same offsets
 # within 0.01 uV at reltol 8e-5 and 5e-5 and at trtol 5. A rerun that stops too fails the bench.
 RETRY_OPTION = ".option reltol=5e-5"
 STALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
@@ -603,13 +603,14 @@ def simulate(name, text):
     """One ngspice run in the bench's folder, run again tighter if it stopped. Returns its log."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log, returncode = run_ngspice(folder, name, text)
+    ran = name
+    log, returncode = run_ngspice(folder, ran, text)
     stall = STALL.search(log)
     if stall:
         print(f"{name}_stall_us = {float(stall[1]) * 1e6:.5f}")
-        log, returncode = run_ngspice(folder, f"{name}_retry", tightened(text))
+        ran = f"{name}_retry"
+        log, returncode = run_ngspice(folder, ran, tightened(text))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    ran = f"{name}_retry" if stall else name
     bad = errors(log)
     if returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {ran}: {bad[:1] or returncode}; see {folder / ran}.log")

@@ -93,9 +93,8 @@ xnso STROBE SB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xpso STROBE SB VDDD VDDD sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ strobe pull-up
 
 * WIRE LOADS
-* Each local net without a load of its own carries about 2 fF of route. With device charge alone on the
-* start latch's and the gate stacks' nodes, ngspice stopped with a timestep too small where the latch
-* regenerates, at the CMFB preset's release and at CLK edges.
+* Each local net without a load of its own carries about 2 fF of route, which also keeps ngspice's steps
+* from stalling where the start latch and the gate stacks switch (the failure note on the gear stall).
 xwia A VSS cparasitic c=2f
 xwiab AB VSS cparasitic c=2f
 xwinha NHA VSS cparasitic c=2f

@@ -420,7 +420,7 @@ def fake_ngspice(tmp_path, monkeypatch):
     runs = {"logs": [], "decks": []}
 
     def run(command, **kwargs):
-        runs["decks"].append(open(command[-1]).read())
+        runs["decks"].append(kcount.Path(command[-1]).read_text())
         return kcount.subprocess.CompletedProcess(command, 0, runs["logs"].pop(0), "")
 
     monkeypatch.setattr(kcount.subprocess, "run", run)
