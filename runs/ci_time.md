@@ -78,6 +78,11 @@ benches that set the time:
 
 The whole of CI is 28 minutes over the 60 it should take on 8 cores (signoff/pending, ci-time).
 
+The CI run of commit f24ae6a, which changes no bench's behaviour, on a clean clone with an empty HOME and 8 cores
+and no other run on the machine: 92.7 minutes in all, exit 0; spec check 80.2 minutes (11:22:04 to 12:42:18 UTC,
+613 run-minutes over 159 runs, kcount last), SIGNOFF OPEN; signoff/core.toml SIGNOFF PASS. The figures repeated
+those of dc2cc23, the count bench's slow_cold trim deck again stopping at 15.4841 us and running through on its rerun.
+
 ## Numerics by A/B
 
 Each whole-modulator bench runs with the project's gear at reltol 1e-4 and ngspice's trtol of 7. Looser
