@@ -22,12 +22,15 @@ LEAVES := pavleak_bias pavleak_ota pavleak_cmfb pavleak_sc pavleak_trim
 gds:
 	$(PYTHON) layout/draw.py $(LEAVES)
 
-# The trim's extracted netlist with its parallel fingers merged and its dummies dropped, which the
-# configurations simulate in place of Magic's 3,700 devices
+# Each drawn leaf's extracted netlist with its parallel fingers merged and its shorted dummies dropped, which
+# the configurations simulate in place of Magic's devices (the trim's 3,700, the OTA's 94); every capacitor
+# of the extraction is kept
 extract: gds
-	signoff extract layout/extract.toml pavleak_trim
+	signoff extract layout/extract.toml $(LEAVES)
 	mkdir -p build/reduced
-	$(PYTHON) layout/reduce.py build/extracted/pavleak_trim.spice build/reduced/pavleak_trim.spice
+	for cell in $(LEAVES); do \
+	  $(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
 
 # RUNS
 wake: cosim extract
@@ -51,8 +54,8 @@ kcount-negative: cosim extract
 	signoff sim $(CONFIG) kcount_negative --corner tt -j 1 --out build/kcount_negative
 
 # Crossings of the ranges, outside CI (crossings/crossings.toml; figures in doc/crossings.md). Each block's
-# shortest bench at each crossing, ipd and mean128 at split supplies. Every run goes on after a failed one,
-# and the target fails if any did.
+# shortest bench at each crossing, the trim search (offset_trimmed_hot) at ff 1.08 V 105 C, ipd and mean128
+# at split supplies. Every run goes on after a failed one, and the target fails if any did.
 CROSS_CORNERS := ff_hot_low ss_passive_bcs ff_passive_wcs split_low_analog split_low_digital
 CROSS_BENCHES := ota_dc cm_loop trim_range sc_ron comp_delay clk_gap drive_decode ota_step
 crossings: cosim extract
@@ -60,6 +63,7 @@ crossings: cosim extract
 	for c in $(CROSS_CORNERS); do \
 	  signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner $$c -j 8 --out build/crossings/$$c || status=1; \
 	done; \
+	signoff sim crossings/crossings.toml trim --corner ff_hot_low --samples 8 -j 8 --out build/crossings/trim_ff_hot_low || status=1; \
 	for c in split_low_analog_hot split_low_digital_hot; do \
 	  signoff sim crossings/crossings.toml ipd --corner $$c -j 1 --out build/crossings/ipd_$$c || status=1; \
 	done; \

@@ -65,6 +65,15 @@ rdcn outn xp 1e7
 bcm cmc_s 0 v = 0.7 + 0.5 * tanh(100 / 0.5 * ((v(outp) + v(outn)) / 2 - 0.55))
 rcm cmc_s cmc_dc 1e9
 ccm cmc_dc 0 1
+* The servo's loop is hard for ngspice's operating point from zero: every point failed gmin stepping and most
+* converged by source stepping, and at fast in slow mode the phi1 point fell to the transient op, which left
+* the output common mode off VCM (the failure note on cm_loop's operating point). The outputs start at VCM.
+.nodeset v(outp)=0.55 v(outn)=0.55
+* With the reduced extraction of the leaves, the phi2 point at slow_cold in fast mode failed gmin stepping,
+* source stepping and the transient op (CI run of 4811f97). The static enables leave some of the SC network's
+* plates with every switch open, so those nodes have no DC path; a 1 Tohm shunt on every node gives them one
+* (0.55 pA from a node at VCM), and that point then converged.
+.option rshunt=1e12
 
 .control
 set num_threads=1

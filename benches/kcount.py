@@ -591,11 +591,11 @@ def check_gain(gain, ratio):
 # RUNS
 
 # A run that stops with a timestep too small is run once more with a tighter tolerance. Such stops name
-# the IBIAS net, and whether a run meets one turns on its time points; one came in a quiet stretch of a
-# cycle, where nothing switched (the failure note on the gear stall at the mirror gate). The rerun takes
-# other time points and no looser setting: the kcount trim deck that stopped at slow_cold gave the same offsets
-# within 0.01 uV at reltol 8e-5 and 5e-5 and at trtol 5. A rerun that stops too fails the bench.
-RETRY_OPTION = ".option reltol=5e-5"
+# the IBIAS net, and whether a run meets one turns on its time points (the failure note on the gear stall at
+# the mirror gate). The rerun takes other time points, at gear's default trtol of 7 and half the project's
+# reltol, as the deck's last card, so that no option of the deck outlasts it. A rerun that stops too fails
+# the bench.
+RETRY_OPTION = ".option reltol=5e-5 trtol=7"
 STALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
 
@@ -628,12 +628,15 @@ def run_ngspice(folder, name, text):
 
 
 def tightened(text):
-    """The deck with RETRY_OPTION after the header's include, which sets the project's tolerances."""
+    """The deck with RETRY_OPTION as its last card before .end, so that it overrides the header's tolerances
+    and any option of the deck's own (ngspice keeps the last value of an option)."""
     lines = text.split("\n")
-    at = [i for i, line in enumerate(lines) if line == f".include {os.environ['SIGNOFF_HEADER']}"]
-    if len(at) != 1:
+    if sum(line == f".include {os.environ['SIGNOFF_HEADER']}" for line in lines) != 1:
         raise BenchError("the deck to run again has no single include of the signoff header")
-    return "\n".join(lines[:at[0] + 1] + [RETRY_OPTION] + lines[at[0] + 1:])
+    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if len(ends) != 1:
+        raise BenchError("the deck to run again has no single .end")
+    return "\n".join(lines[:ends[0]] + [RETRY_OPTION] + lines[ends[0]:])
 
 
 def errors(log):

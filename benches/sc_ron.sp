@@ -128,6 +128,12 @@ r6in lev p6in 1k
 x6 p6in p6in p6in p6in p6in p6in p6xn p6op p6in
 + el eh el eh el eh el eh el eh el eh el eh el eh el eh el eh eh el vdda 0 pavleak_sc
 
+* Each instance leaves some cap plates with every switch open, by construction, so those nodes have no DC
+* path. A 100 Gohm shunt on every node gives them one: the operating point of each sweep point then converges
+* at once, where it fell to ngspice's transient fallback at most points, and the figures move by less than
+* 0.04 % at every corner (5.5 pA from a node at VCM, against the microamps that each measured path carries).
+.option rshunt=1e11
+
 .control
 set num_threads=1
 dc vlev 0.35 0.75 0.025

@@ -13,6 +13,10 @@ Residual input-referred offset at the best trim code, on the clocked integrator,
 * 1 Tohm shunt. At 10 Gohm a node at VCM loses 55 pA, and the two virtual grounds lose the same.
 .option rshunt=1e10
 
+* A run that stops with a timestep too small, as slow sample 1 did 3.05 us in as the CMFB preset let go
+* (the failure note on the gear stall at the mirror gate), is run once more at a tighter tolerance by
+* benches/deck_bench.py, which runs this deck for signoff.
+
 * INPUT GROUNDED, FEEDBACK AT ANALOG GROUND
 * The control section switches SEL_IN to straight (vsi1 low) for the one return cycle before each window.
 vsi1 si1_s 0 {vddd}

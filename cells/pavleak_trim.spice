@@ -34,6 +34,9 @@ xc0 B0N TRIM0 VDDT VSS sg13g2_inv_1
 * Every source is a stack of one 0.5 um x 10 um unit under one 0.5 um x 1 um cascode finger, repeated, so
 * the weights are exact finger counts. The cascode diode xdc lifts ITRIM by one cascode gate-source voltage,
 * which holds every unit's drain at the reference diode's own level whatever the steering node does.
+* The node between a unit and its cascode has no power-down pull: in PD both are off and the unit's own
+* leakage holds it near VSS, while any device on it would add its leakage to that source's current, the
+* same for one unit as for 64.
 xdc ITRIM ITRIM RG VSS sg13_lv_nmos w=528u l=1u ng=1056 as=89.9300p ad=89.9300p ps=888.720u pd=888.720u $ 1056 cascode fingers, the same density as every source's cascode
 xd RG RG VSS VSS sg13_lv_nmos w=528u l=10u ng=1056 as=89.9300p ad=89.9300p ps=888.720u pd=888.720u $ 1056 units at 3 uA, the density of 528 at 1.5 uA; twice the units carry twice the current, so the gate lines settle 1.5 times faster for a third more gate
 xdpd RG PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ gate line to VSS in PD
@@ -106,23 +109,6 @@ xr0 SN B0N E0 VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2
 xf FF RG VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ 1 unit
 xfc EF ITRIM FF VSS sg13_lv_nmos w=0.5u l=1u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ 1 cascode finger
 xfs SN VDDT EF VSS sg13_lv_nmos w=1u l=0.13u as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ on while converting, matches the steering drop
-
-* POWER-DOWN LEVELS
-* Each node between a unit and its cascode would float in PD, with both devices off.
-xpdm1 M1 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ long, so its leakage is a small part of one unit
-xpdm2 M2 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
-xpdm3 M3 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
-xpdm4 M4 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
-xpdm5 M5 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
-xpdm6 M6 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
-xpdm7 M7 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
-xpdf5 F5 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
-xpdf4 F4 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
-xpdf3 F3 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
-xpdf2 F2 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
-xpdf1 F1 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
-xpdf0 F0 PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
-xpdff FF PD VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.1700p ad=0.1700p ps=1.680u pd=1.680u $ same as xpdm1
 
 * PD ON VDDA
 * PD comes from the VDDD domain. With VDDA above VDDD it would leave the output PMOS partly on, and the

@@ -191,9 +191,10 @@ test or run are this project's. Figures name their run in runs/ or in README's r
      - medium
      - Both plates of Cs sit at VCM in PD, the folding nodes at VDDA, the OTA's tail and sink gates at VSS,
        and the start latch carries a nodeset at its PD levels. ota_loop and cm_loop set CMC by a DC servo
-       in one operating point, where a bisection of operating points fell back at ss -40 C. sc_ron, a static
-       bench whose instances leave cap plates with every switch open by construction, still needs the
-       fallback, and signoff/pending says so.
+       in one operating point, where a bisection of operating points fell back at ss -40 C; cm_loop also
+       gives every node a 1 Tohm shunt, without which one point failed on the reduced extraction. sc_ron, a static
+       bench whose instances leave cap plates with every switch open by construction, gives every node a
+       100 Gohm shunt, which moves its figures by less than 0.04 %.
      - Every bench's log; signoff notes a fallback.
    * - FC9
      - Split supplies, VDDA and VDDD apart within 1.08 to 1.32 V, were never tried.
@@ -236,7 +237,7 @@ the work on the trim referred to gm, after the model, the flow and the planted f
      - high
      - Open. The trim referred to gm (a poly string across FS into scaled copies of the input pair) is the
        next work on the trim, after the model, the flow and the planted faults.
-     - Not yet: signoff/pending (trim_step, trim_wake, wake_fast); offset_trimmed holds by 0.34 uV.
+     - Not yet: signoff/pending (trim_step, trim_wake, wake_fast, and offset_trimmed at slow and at ff 105 C).
    * - DC2
      - The sequencer's cells sit on a live VDDD in PD, which would take the power-down budget several times
        over; ipd passes only because the bench has no sequencer.
@@ -308,3 +309,8 @@ the work on the trim referred to gm, after the model, the flow and the planted f
      - low
      - A header cuts the decode's supply in PD.
      - ipd_codes (codes 255 and 511).
+   * - pd pulls
+     - Each trim source's power-down pull leaked about 0.8 unit into it at ff 105 C: residuals up to 72.40 uV.
+     - high
+     - Pulls removed; the unit's own leakage holds the node in PD.
+     - offset_trimmed_hot, 8 samples at ff 1.32 V 105 C.

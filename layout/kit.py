@@ -6,6 +6,7 @@ Python, and are kept in build/gds/pcells so that a second drawing of the same si
 import os
 import re
 import subprocess
+import tempfile
 
 import gdstk
 
@@ -104,10 +105,14 @@ def device(dev, **params):
         python = os.environ.get("PYTHON_EXE")
         if not python:
             raise RuntimeError("PYTHON_EXE is not set: KLayout's Python draws the kit's PCells")
-        env = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
         tmp = os.path.join(CACHE, f"tmp{os.getpid()}_{name}.gds")
-        subprocess.run([python, os.path.join(ROOT, "layout", "pcell.py"), tmp, name, dev]
-                       + [f"{k}={v}" for k, v in params.items()], check=True, env=env)
+        # The kit's PCell library writes its preprocessed modules under one fixed name in the temporary
+        # folder, so two builds drawing at once removed each other's file: each PCell run gets its own.
+        with tempfile.TemporaryDirectory(prefix="pavleak_pcell_") as private:
+            env = dict(os.environ, TMPDIR=private,
+                       KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
+            subprocess.run([python, os.path.join(ROOT, "layout", "pcell.py"), tmp, name, dev]
+                           + [f"{k}={v}" for k, v in params.items()], check=True, env=env)
         os.replace(tmp, path)
     lib = gdstk.read_gds(path)
     src = [c for c in lib.top_level() if c.name == name]

@@ -59,7 +59,8 @@ RG_STRAP = (0.0, 2.0)
 VSS_STRAP = (2.4, 3.0)
 SLICE_HEIGHT = 3.78
 SLICE_X = CASCODE_RIGHT - 53.46  # slice origin, so that a 64-finger cascode ends under the ITRIM strap
-INVERTER_X, SWITCH_X, PULLDOWN_X = 3.2, 6.0, 73.6  # inverter, steering pair and pull-down in a slice
+INVERTER_X, SWITCH_X = 3.2, 6.0  # inverter and steering pair in a slice
+TAP_END = 76.5  # end of a slice's VSS rail and tap stripe
 CASCODE_END = CASCODE_RIGHT - SLICE_X
 SLICE_Y = 0.0  # bottom of slice 0
 
@@ -225,14 +226,14 @@ def slice_cell(number, library):
     cell = gdstk.Cell(f"pavleak_trim_slice{number}")
 
     # rails and wells of the cell column
-    # The VSS rail carries a tap stripe on past the cells, under the switches, cascodes and pull-down.
-    rect(cell, "Metal1", -0.7, -0.22, PULLDOWN_X + 2.9, 0.22)
+    # The VSS rail carries a tap stripe on past the cells, under the switches and cascodes.
+    rect(cell, "Metal1", -0.7, -0.22, TAP_END, 0.22)
     via(cell, -0.7, -0.145, -0.3, 0.145, "Metal1", "Metal2")
     rect(cell, "Metal1", -1.4, 3.56, 4.64, 4.0)
     via(cell, -1.4, 3.635, -1.0, 3.925, "Metal1", "Metal2")
     rect(cell, "NWell", -0.24, 1.75, 4.88, 4.17)
-    length = PULLDOWN_X + 2.9 - 5.5
-    place(cell, kit.device("ptap1", w="0.3u", l=f"{length:.2f}u"), PULLDOWN_X + 2.9, -0.15, rotation=math.pi / 2)
+    length = TAP_END - 5.5
+    place(cell, kit.device("ptap1", w="0.3u", l=f"{length:.2f}u"), TAP_END, -0.15, rotation=math.pi / 2)
 
     # steering pair
     if decode is None:
@@ -289,15 +290,10 @@ def slice_cell(number, library):
     if rows[0]:
         rect(cell, "Metal2", left - 0.6, 0.46, left - 0.31, 3.14)
 
-    # source node out to its bundle track and pull-down
-    rect(cell, "Metal1", left, 1.43, PULLDOWN_X + 0.23, 1.73)
-    pad(cell, bundle_x(number) + 0.15 - SLICE_X, 1.58, "Metal1", "Metal3", w=0.3, h=0.3, stretch="y")
-    place(cell, nmos(w="0.5u", l="2u", ng="1"), PULLDOWN_X, 1.33)
-    rect(cell, "Metal1", PULLDOWN_X + 2.45, 0.0, PULLDOWN_X + 2.61, 1.83)
-    rect(cell, "GatPoly", PULLDOWN_X + 1.14, 1.95, PULLDOWN_X + 1.54, 2.30)
-    rect(cell, "Cont", PULLDOWN_X + 1.26, 2.05, PULLDOWN_X + 1.42, 2.21)
-    pad(cell, PULLDOWN_X + 1.34, 2.13, "Metal1", "Metal3", stretch="y")
-    rect(cell, "Metal1", PULLDOWN_X + 1.175, 1.985, PULLDOWN_X + 1.505, 2.275)
+    # source node out to its bundle track
+    track = bundle_x(number) - SLICE_X
+    rect(cell, "Metal1", left, 1.43, track + 0.3, 1.73)
+    pad(cell, track + 0.15, 1.58, "Metal1", "Metal3", w=0.3, h=0.3, stretch="y")
 
     # decode
     tracks = {}
@@ -467,10 +463,10 @@ def draw():
     via(top, 208.2, yt - 1.29, 208.7, yt - 1.0, "Metal1", "Metal3")
     gx, gy = gate_contact(top, 212.0, yt)
     pad(top, gx, gy, "Metal1", "Metal2")
-    pd_x = SLICE_X + PULLDOWN_X + 1.34
+    pd_x = SLICE_X + 74.94
     rect(top, "Metal2", gx - 0.145, gy - 0.145, pd_x + 0.145, gy + 0.145)
     pad(top, pd_x, gy, "Metal2", "Metal3")
-    rect(top, "Metal3", pd_x - 0.145, bottom, pd_x + 0.145, slices_top - 1.0)
+    rect(top, "Metal3", pd_x - 0.145, bottom, pd_x + 0.145, gy + 0.145)
     label(top, "PD", "Metal3", pd_x, bottom + 0.2)
     rect(top, "Metal4", pull_gate[0] - 0.145, bottom + 0.2, pd_x + 0.145, bottom + 0.5)
     rect(top, "Metal4", pull_gate[0] - 0.145, bottom + 0.2, pull_gate[0] + 0.145, pull_gate[1])

@@ -431,13 +431,19 @@ def deck_text(tmp_path):
     return f"title\n.include {tmp_path / 'header.spice'}\n.include cells.spice\nbody\n.end\n"
 
 
-def test_a_stopped_run_runs_again_tighter_after_the_header(fake_ngspice, tmp_path, capsys):
+def deck_with_option(tmp_path):
+    return f"title\n.include {tmp_path / 'header.spice'}\n.include cells.spice\n.option trtol=5\nbody\n.end\n"
+
+
+def test_a_stopped_run_runs_again_tighter_after_every_option(fake_ngspice, tmp_path, capsys):
     fake_ngspice["logs"] = [STOPPED, CLEAN]
-    assert kcount.simulate("trim", deck_text(tmp_path)) == CLEAN
+    assert kcount.simulate("trim", deck_with_option(tmp_path)) == CLEAN
     first, second = fake_ngspice["decks"]
     assert kcount.RETRY_OPTION not in first
     lines = second.split("\n")
-    assert lines[2] == kcount.RETRY_OPTION and lines[1] == f".include {tmp_path / 'header.spice'}"
+    assert lines.index(kcount.RETRY_OPTION) == lines.index(".end") - 1
+    assert lines.index(kcount.RETRY_OPTION) > lines.index(".option trtol=5")
+    assert lines[:-3] == first.split("\n")[:-2]
     assert (tmp_path / "trim.log").read_text() == STOPPED
     assert (tmp_path / "trim_retry.log").read_text() == CLEAN
     assert "trim_stall_us = 15.48410" in capsys.readouterr().out
@@ -466,6 +472,12 @@ def test_a_deck_without_the_header_is_not_run_again(fake_ngspice, tmp_path):
     fake_ngspice["logs"] = [STOPPED, CLEAN]
     with pytest.raises(kcount.BenchError, match="header"):
         kcount.simulate("trim", "title\n.include other.spice\nbody\n.end\n")
+
+
+def test_a_deck_without_a_single_end_is_not_run_again(fake_ngspice, tmp_path):
+    fake_ngspice["logs"] = [STOPPED, CLEAN]
+    with pytest.raises(kcount.BenchError, match=r"single \.end"):
+        kcount.simulate("trim", f"title\n.include {tmp_path / 'header.spice'}\nbody\n")
 
 
 # CHARGE

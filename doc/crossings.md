@@ -35,6 +35,11 @@ All on 2026-12-24, one command per corner, started by hand with the commands tha
   --at edge=E`, for E = 0 and 1, on 2026-12-26 on commit 31a4743, with the bias, OTA, CMFB and
   switched-capacitor network extracted and the trim a schematic.
 
+- Trim at ff_hot_low after the trim's power-down pulls were removed, on 2026-12-26 on commit a951865: `signoff sim
+  crossings/crossings.toml trim --corner ff_hot_low --samples 8 -j 8` (the row offset_trimmed_hot, as `make
+  crossings` runs it) and `signoff sim crossings/crossings.toml ota_dc trim_range --corner ff_hot_low
+  --samples 0 -j 3`, with the bias, OTA, CMFB and switched-capacitor network extracted and the trim a schematic.
+
 ## Block benches
 
 | Figure (row) | Limit | ff_hot_low | ss_passive_bcs | ff_passive_wcs | split_low_analog | split_low_digital |
@@ -51,6 +56,24 @@ All on 2026-12-24, one command per corner, started by hand with the commands tha
 | Comparator errors (comp_errors) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Non-overlap gap, least (clk_gap_min) | >= 3 ns | 5.18 ns | 6.02 ns | 6.61 ns | 5.85 ns | 6.55 ns |
 | Decoder failures (drive_decode) | 0 | 0 | 0 | 0 | 0 | 0 |
+
+## Trim at ff_hot_low, commit a951865
+
+The block benches' table above is from commit 915406c, before the trim's power-down pulls were removed. Only
+these rows were run again at ff_hot_low on commit a951865:
+
+| Figure (row) | Limit | ff_hot_low |
+|---|---|---|
+| OTA gain, least, fast mode and slow mode (ota_gain) | >= 60 dB | 60.57 dB, 61.39 dB |
+| OTA gain, greatest (ota_gain_max) | <= 74 dB | 64.25 dB (fast mode) |
+| Trim range, nominal (trim_range) | >= 6 mV | 20.08 mV in fast mode, 33.86 mV in slow mode |
+| Trim step, largest, nominal (trim_step, project row) | <= 50 uV | 127.18 uV, in slow mode |
+| Residual at the best code, 8 samples (offset_trimmed_hot, project row) | <= 30 uV | 35.34, 34.05, 19.29, 19.35, 43.96, 9.29, 2.20, 18.22 uV: 3 of 8 over |
+
+Sample 5's codes 258 and 259 read -43.96 and +45.76 uV, a step of 89.7 uV. The fast-mode range of 20.08 mV
+each way gives a mean step of 78 uV, so the best code can sit up to half a step off. The largest nominal step
+is 127.18 uV, below the slow mode's mean step of 132 uV, so the sources' weights hold. That step is the trim
+referred to gm's problem (DC1), as at the CI corners.
 
 ## Whole modulator at split supplies (FC9)
 
@@ -91,14 +114,11 @@ a rising one (ITRIM 0.09 and 0.02 mV off, against windows of 0.40 to 0.41 mV).
   pad resistance of the rig: it stopped 129.0 us into the run with the same message at pmuref. On commit
   a249d5a, with 1 kohm of gate line before the PMU mirror's output, it stopped 107.0 us in, again at
   pmuref. Not analysed further.
-- **ota_dc in slow mode at ff_hot_low: no figure.** The bench printed no gain point (gain_min_db keeps its
-  start value of 180 dB and gain_max_db is -inf). Run again on 2026-12-25 on commit 61509a4 (`signoff sim
-  crossings/crossings.toml ota_dc --corner ff_hot_low -j 2`) with the same result; a copy of its deck that
-  prints the centre point shows the output at -0.618 V differential with zero input and the trim at code 256,
-  beyond the 0.4 V range, so the outward walk took no gain point. The fast mode gave 60.61 dB there. Which
-  device unbalances the output at that corner in slow mode was not probed; the trim's step failing at the
-  same corner points at the trim array.
-- **trim_step at ff_hot_low: 905 to 1046 uV** in all 8 samples, against about 115 uV at every other corner.
-  The array's step breaks down at ff, 105 C and 1.08 V; not analysed. trim_step is pending at the CI corners
-  too.
+- **ota_dc in slow mode and trim_step at ff_hot_low, on commit 915406c: no figure, and 905 to 1046 uV.** In
+  slow mode the output stood at -0.618 V differential with zero input at code 256, beyond the 0.4 V range,
+  so the bench took no gain point. Both came from the trim's power-down pulls, which leaked about 0.8 of a unit
+  into every source at ff 105 C (the failure note on the trim's power-down pulls). With the pulls removed
+  (commit a951865, table above) ota_dc gives 61.39 dB in slow mode. The largest nominal step is 127.18 uV.
+- **offset_trimmed_hot at ff_hot_low: missed, 43.96 uV at worst, 3 of 8 over** (commit a951865). The
+  trim's step sets it, as at ff 1.32 V 105 C (signoff/pending, offset_trimmed_hot).
 - Every other figure above meets its row.

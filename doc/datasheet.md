@@ -8,7 +8,7 @@ bottom-plate switches through a decoder that also carries the two test multiplex
 of the 1 uA IBIAS current, scaled 5:1 by SPEED and gated off in power-down.
 
 Every figure in this note comes from ngspice with the kit's models on the extracted bias, OTA, CMFB and
-switched-capacitor network (drawn layouts, Magic, capacitance only) with the trim, comparator, clock generator
+switched-capacitor network (drawn layouts, Magic, capacitance only, parallel fingers merged) with the trim, comparator, clock generator
 and drivers as schematics, unless it says that it comes from the model or from schematics.
 
 ## Pins
@@ -78,9 +78,10 @@ and phase II at both polarities with a 1.2 mV test level, and hands the counts t
 
 ## Performance
 
-Figures from the CI run of commit 639e666 on 2026-12-25 (`signoff run signoff/pavleak.toml` inside `.ci/run`)
-at the CI corners (tt; ss 1.08 V 105 C; ss 1.08 V -40 C; ff 1.32 V -40 C); the typical column is the tt value of
-the same run. They are from the extracted bias, OTA, CMFB and switched-capacitor network with the trim,
+Figures from the CI run of commit 4811f97 on 2026-12-27 (`signoff run signoff/pavleak.toml` inside `.ci/run`)
+at the CI corners (tt; ss 1.08 V 105 C; ss 1.08 V -40 C; ff 1.32 V -40 C), except the common-mode margin, which
+names its own run; the typical column is the tt value of the same run. They are from the extracted bias, OTA,
+CMFB and switched-capacitor network, with parallel fingers merged (the layout note, Extraction), and the trim,
 comparator, clock generator and drivers as schematics (that configuration simulates the trim as a schematic).
 Crossings beyond these corners are in the crossings note (doc/crossings.md), from schematics. The README's table
 lists every row with its limit and status.
@@ -88,23 +89,24 @@ lists every row with its limit and status.
 | Quantity | Typical | Worst | Worst at |
 |---|---|---|---|
 | OTA DC gain over +-0.4 V, fast mode | 67.7 dB | 60.7 to 72.3 dB | slow and fast |
-| Differential loop phase margin, fast mode, worse of phi1 and phi2 | 66.9 deg (phi1; 79.5 in phi2) | 64.1 deg | fast, phi1 |
-| Common-mode loop phase margin, fast mode, worse of phi1 and phi2 | 74.9 deg (phi1; 83.9 in phi2) | 74.0 deg | slow, phi1 |
-| Integrator settling to 0.1 %, 0.375 V step | 333.6 ns | 368.5 ns | ss 1.08 V 105 C |
-| Trim range, each direction (trim schematic) | 9.77 mV | 7.27 mV | slow_cold |
-| Largest trim step, 8 samples (trim schematic) | | 91.4 uV (over the 50 uV row) | tt, sample 1 |
-| Residual offset at the best code, 8 samples (trim schematic) | 25.1 uV (worst of 8 at tt) | 29.66 uV (0.34 uV inside the 30 uV row), CI run of 9560221 | ss 1.08 V 105 C, sample 3 |
+| Differential loop phase margin, fast mode, worse of phi1 and phi2 | 66.4 deg (phi1; 80.0 in phi2) | 63.3 deg | fast, phi1 |
+| Common-mode loop phase margin, fast mode, worse of phi1 and phi2 | 71.7 deg (phi1; 82.8 in phi2) | 70.9 deg, `signoff sim` of cm_loop on commit 6b26c92 | slow, phi1 |
+| Integrator settling to 0.1 %, 0.375 V step | 335.4 ns | 368.7 ns | ss 1.08 V 105 C |
+| Trim range, each direction (trim schematic) | 9.74 mV | 7.27 mV | slow_cold |
+| Largest trim step, 8 samples (trim schematic) | | 109.0 uV (over the 50 uV row) | tt, sample 6 |
+| Residual offset at the best code, 8 samples (trim schematic) | 21.9 uV (worst of 8 at tt) | 30.25 uV (over the 30 uV row), runs/offset_trimmed.md run 12 | ss 1.08 V 105 C, sample 4 |
+| Residual offset at the best code at ff 1.32 V 105 C, 8 samples (trim schematic) | | 40.51 uV (over the 30 uV row; 1 of 8 over) | ff 1.32 V 105 C, sample 8 |
 | Comparator offset sigma | 3.40 mV | | tt, 16 samples |
 | 128-bit mean error at -0.5, 0, +0.5 FS | 0 %FS | 0 %FS | every corner |
-| 128-bit mean with the integrator's residue | 0.031 %FS | 0.058 %FS | ss 1.08 V 105 C, +0.5 FS |
+| 128-bit mean with the integrator's residue | 0.030 %FS | 0.050 %FS | ss 1.08 V 105 C, +0.5 FS |
 | VDDA current, fast mode, converting | 21.0 uA | | tt |
-| Power-down current, every pin, CLK running | | 382.2 nA at trim code 511 (CI run of 9560221); code 511 was the worst of all 512 codes, and at split supplies 365.0 and 294.2 nA the worst of codes 255, 256 and 511, on commit 31a4743 (runs/ipd_codes.md) | ff 105 C, code 511 |
-| Wake to the first valid decision, fast mode | 1.52 us (falling edge), 2.02 us (rising edge) | 2.52 us at the CI corners; 4.01 us at ff 1.08 V 105 C, outside them (below) | ss 1.08 V, 105 C and -40 C, falling edge; ff 1.08 V 105 C, rising edge |
-| Discharge count against the model (kcount) | 0 counts (K = 60) | 1 count (K = 9 against 10) | ss 1.08 V 105 C |
+| Power-down current, every pin, CLK running | | 299.7 nA at trim code 511; code 511 was the worst of all 512 codes, and at split supplies 365.0 and 294.2 nA the worst of codes 255, 256 and 511, on commit 31a4743 (runs/ipd_codes.md) | ff 105 C, code 511 |
+| Wake to the first valid decision, fast mode | 1.52 us (falling edge), 2.02 us (rising edge) | 2.02 us at the CI corners; 4.01 us at ff 1.08 V 105 C, outside them (below) | tt, ss 1.08 V 105 C and -40 C, rising edge; ff 1.08 V 105 C, rising edge |
+| Discharge count against the model (kcount) | 1 count (K = 67 against 68) | 1 count | tt and ff -40 C (K = 107 against 108) |
 
 The output common mode settles within 2.1 mV of VCM at every corner (the wake bench's cm_static_mv). The wake
-row is met at ff -40 C on both edges and at tt on a falling-edge release, and at the other CI corners the trim
-reference's gate lines set it (runs/wake_fast.md). It is missed at ff 105 C too, at both supplies and on both
+row is met at ff -40 C on both edges and on every falling-edge release, and on the rising-edge releases at the
+other CI corners the trim reference's gate lines set it (runs/wake_fast.md). It is missed at ff 105 C too, at both supplies and on both
 edges, by more than at the CI corners, and there the output common mode sets the time: 2.51 and 3.01 us at
 1.32 V, 3.51 and 4.01 us at 1.08 V, for a release on a falling and on a rising edge (the crossings note, commit
 31a4743). Each bias line's 1 % window, which the wake bench prints from a 1 % step of the
@@ -121,7 +123,7 @@ differentially with Cs = 1 pF) is not yet in the model.
 | pavleak_bias | 25 | IBIAS mirror, 5:1 speed ratio, VBCM replica, PD gating |
 | pavleak_ota | 17 | folded cascode, 13 uA in fast mode |
 | pavleak_cmfb | 44 | switched-capacitor CMFB with power-down preset |
-| pavleak_trim | 138 | 9-bit offset-binary current trim, thermometer-coded upper bits, decode supply cut in power-down |
+| pavleak_trim | 124 | 9-bit offset-binary current trim, thermometer-coded upper bits, decode supply cut in power-down |
 | pavleak_sc | 46 | capacitors, bottom-plate switches, Ci reset, input and DAC/test muxes |
 | pavleak_comp | 31 | StrongARM latch, SR latch, DOUT buffer, output inverters cut in power-down |
 | pavleak_clkgen | 56 | start latch, non-overlapping phases, strobe, clock gate |

@@ -40,9 +40,28 @@ configuration with the bias's layout key, on commit 5a2aaf8), wake at tt gave 1.
 ota_pm and cm_pm at fast 76.6 and 83.3 deg, as with the schematic bias; ota_gain at fast and slow_cold moved by
 0.1 dB or less; trim_range at slow_cold read 7.27 mV.
 
-The trim's extraction holds 3,676 MOS fingers. layout/reduce.py merges parallel fingers and drops the
-shorted dummies, which leaves 138 devices and every one of Magic's 682 capacitors (`make extract`, into
-build/reduced/). signoff checks that this netlist matches the schematic.
+`make extract` runs Magic's extraction of every drawn leaf (`signoff extract layout/extract.toml`, into
+build/extracted/), and layout/reduce.py merges each leaf's parallel fingers into one device and drops its
+shorted dummies, MOS and MIM alike, into build/reduced/. Every one of Magic's capacitors stays, and parallel
+ones of one pair of nets are summed. signoff/pavleak.toml simulates these reduced netlists (`extracted` in
+its [[cell]] entries), and signoff checks that each matches its schematic. signoff/core.toml simulates
+Magic's own netlists of the bias, OTA, CMFB and SC network and the reduced trim, so its OTA and SC rows
+repeat pavleak.toml's on the unreduced extraction.
+
+| Cell | MOS in Magic's netlist | MOS reduced | Capacitors, both |
+|---|---|---|---|
+| pavleak_bias | 56 | 25 | 130 |
+| pavleak_ota | 94 | 17 | 113 |
+| pavleak_cmfb | 62 | 44 | 229 |
+| pavleak_sc | 46 (and 36 MIM units, 20 of them dummies) | 46 (16 MIM units) | 455 |
+| pavleak_trim | 3,662 | 124 | 670 |
+
+The merge is exact for the nominal devices: fingers of one width in parallel carry what one device of their
+summed width, fingers and junctions carries. With mismatch each merged device draws once, with the spread of
+its whole area, as the kit's mismatch model scales it; its fingers would have drawn apart. At tt ota_dc read
+66.914 and 67.697 dB (slow and fast mode) reduced and 66.913 and 67.710 dB on Magic's netlist, in 58 s against
+142 s of wall time (`signoff sim` of both configurations on the working tree of 2026-12-27). sc_ron on the reduced SC
+network with its 100 Gohm shunt and on Magic's netlist without it agreed within 0.04 % at the four corners.
 
 Largest couplings between signal nets, read from the extracted netlists of commit 75d4bfa:
 

@@ -157,3 +157,207 @@ between two identical runs of a small test configuration (run in the working ses
 its files were not kept, so the claim rests on that session's notes alone). In both CI runs above the rows'
 order held: kcount's runs started 58.0 and 51.7 minutes in. So the run cannot be packed longest-first from the
 project's side; signoff/pending says so under ci-packing.
+
+## The CI run of commit a951865
+
+From the run folders of the CI run of commit a951865 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, 8
+cores of a 2.0 GHz Xeon), tabulated by `python3 runs/ci_time.py build/signoff/pavleak`. On this machine a run takes
+about 1.9 times as long as in the runs above: the trim runs took 420 to 569 s, against 3.5 to 4.7 minutes. The
+longest conversion run took 3480 s, within 2 minutes of its bench's 60-minute limit. The trim bench ran 40 runs
+with the project row offset_trimmed_hot. The spec check ended SIGNOFF FAIL (README, results).
+
+| Bench | Runs | Cycles a run | Run seconds, summed | Longest run, s | First start, min | Last end, min |
+|---|---|---|---|---|---|---|
+| mean128 | 12 | 129.5, after 2.5 in PD | 37789 | 3480 | 37.4 | 147.3 |
+| trim | 40 | 19, after 2.5 in PD | 17828 | 569 | 6.8 | 154.6 |
+| kcount | 4 | trim search 19 after 2.5 in PD; leak and threshold 8.5 after 1.5; count 6 + K after 1.5 | 8418 | 3486 | 114.3 | 174.8 |
+| trim_range | 12 | ? | 8164 | 821 | 4.9 | 173.9 |
+| wake_slow | 8 | 9 of 8 us, after 2.5 to 3 in PD | 2958 | 384 | 99.0 | 114.7 |
+| wake | 8 | 9, after 2.5 to 3 in PD | 1787 | 251 | 90.6 | 102.4 |
+| drive_decode | 4 | ? | 1513 | 400 | 170.8 | 178.0 |
+| ota_step | 4 | 8 of 3.5 us, 3 us of the first in PD | 1224 | 314 | 1.7 | 7.3 |
+| ota_dc | 8 | ? | 1009 | 152 | 0.0 | 2.5 |
+| comp_offset | 16 | ? | 979 | 69 | 165.6 | 170.3 |
+| sc_ron | 4 | ? | 835 | 284 | 162.5 | 169.9 |
+| cm_loop | 8 | ? | 366 | 57 | 3.6 | 5.4 |
+| idd | 1 | 14, after 2.5 in PD | 315 | 315 | 111.5 | 116.7 |
+| ota_loop | 8 | ? | 307 | 54 | 2.1 | 3.7 |
+| clk_gap | 5 | ? | 275 | 58 | 170.0 | 171.6 |
+| comp_delay | 4 | ? | 215 | 57 | 169.5 | 170.8 |
+| ipd | 3 | 12, all in PD | 118 | 42 | 113.7 | 172.3 |
+| trim_wake | 4 | ? | 40 | 11 | 161.9 | 162.5 |
+| sc_leak | 12 | ? | 16 | 2 | 165.3 | 165.6 |
+| logic_bench | 1 | ? | 1 | 1 | 127.5 | 127.5 |
+| logic_reset | 1 | ? | 0 | 0 | 127.5 | 127.5 |
+
+Summed run time 84158 s (1403 min) over 167 runs; wall time of the spec check 178.0 min, from 19:34:22 to 22:32:24 UTC; last to finish: drive_decode.
+Block benches with no cycle count: clk_gap, cm_loop, comp_delay, comp_offset, drive_decode, logic_bench, logic_reset, ota_dc, ota_loop, sc_leak, sc_ron, trim_range, trim_wake.
+
+## A/Bs of 2026-12-27
+
+Copies of the CI run deck of a951865 for mean128 at tt, 0 FS, cut to 10 cycles after release (12.5 us), with only
+the `.option` line changed and ngspice's `acct` statistics on; eight ran at a time on the 8 cores, so the CPU
+seconds carry the load of a full machine (one of them alone took 172 s against 242 s with seven beside it).
+y_end is v(xdut.outp) 20 ns before the tenth cycle's end; the base reads 0.4249961 V there.
+
+| Setting | CPU s | Accepted / rejected time points | y_end, V | Verdict |
+|---|---|---|---|---|
+| gear, reltol 1e-4 (base) | 242 | 6028 / 2185 | 0.4249961 | |
+| + KLU in place of Sparse 1.3 | 222, against 229 for the base in the same four | | 0.4249930 | 3 % less |
+| tstep 50 ns in place of 10 ns | 224, against 229 for the base in the same four | | 0.4249857 | 2 % less: the truncation error sets the step |
+| reltol 3e-4 | 187 | 4428 / 1443 | 0.4249970 | 23 % less |
+| trtol 5 | 304, against 283 for the base run beside it, later | 6613 / 2471 | 0.4249927 | 9 % more iterations than trtol 7 |
+| trtol 14 | 195 | 4929 / 1651 | 0.4249913 | 20 % less |
+| reltol 2e-4, trtol 10 | 192 | 4490 / 1497 | 0.4249947 | 21 % less |
+| reltol 1e-3 | 154 | 2987 / 810 | 0.4249930 | 36 % less; the whole runs stop (below) |
+| reltol 1e-3, trtol 14 | 101 | 2276 / 517 | 0.6722124 | the state's sign turned (the first decision, on a reset integrator at 0 FS, went the other way) |
+| reltol 3e-4, trtol 14 | 52 | 1005 / 209 | none | stopped, timestep too small |
+| maxord 3; itl4 3, 5 or 20 | 217 to 241 | as the base | as the base | no change |
+| vntol 1e-5 | 220 | 6025 / 2200 | 0.4249975 | no change worth having |
+| abstol 1e-11 | 208 | 6015 / 2171 | 0.4250121 | 16 uV off |
+| chgtol 1e-13 | 159 | 3379 / 919 | 0.4250102 | 14 uV off |
+| chgtol 1e-12 at reltol 1e-4 or 1e-3, or chgtol 1e-13 with reltol 1e-3 | 62 to 72 | 1574 to 1856 / 39 to 222 | 0.5493715 to 0.5497924 | wrong: about 1 mV of differential state where the base holds 0.25 V |
+| trapezoidal rule, reltol 1e-4 | 186 | 4665 / 1582 | 0.4249942 | 23 % less; the trapezoidal rule rang at the PMU pin before (the failure note on the PMU gate line) |
+
+A profile of the base run (perf, 40 s of it) put 60 % of the time in the PSP model's evaluation and loading and
+about 15 % in libm's pow, log and exp: each time point costs about 3.7 evaluations of each of the deck's 600 MOS, and
+the matrix's 2159 equations cost 8 % (ngspice's own figures: load 152.9 s, factor 11.1 s, solve 2.3 s of 172.6 s
+alone).
+
+Whole runs of mean128 at +0.5 FS with reltol 1e-3 (copies of the CI decks, four at a time): tt and slow stopped,
+"trouble with node ibias", 26.5 and 18.0 us in; with KLU as well, tt and fast stopped 14.0 and 15.0 us in. A run
+that stops costs its time up to the stop and then a whole rerun, so at these rates the looser tolerance costs
+more than it saves, and the conversion benches stay at the base.
+
+## trim_range in two decks
+
+Each of trim_range's 128 operating points (64 codes at each speed) needed dynamic gmin stepping, about 2 s
+of one core alone in the whole circuit of the OTA copy and the trim under test. A DC sweep that carried one
+code's solution to the next, in whole steps or in 20 ramps a code, fell back to gmin stepping at most points,
+and the options noopiter, itl1 300 and rshunt 1e12 changed nothing. The bench now runs two decks
+(benches/trim_range.py): the OTA copy for its levels (benches/trim_range.sp), then the trim under test alone at
+those levels (benches/trim_codes.sp), where an operating point takes 0.7 s. At tt on the working tree,
+`signoff sim signoff/pavleak.toml trim_range --corner tt` with eight more runs beside it: 51 s and 114 s of CPU
+for the two decks, with range_mv 9.7383935912 and step_max_uv 45.894344876 against 9.7383936267 and 45.894354327
+for the single deck in the CI run of a951865. In the CI run of 40466e3 the four corners' runs took 186 to 226 s,
+against 540 to 731 s in the CI run of a951865. The mismatch samples are new draws: ngspice draws
+in device order, and the trim under test and its bias now take the first draws of their deck.
+
+## The CI run of commit 40466e3, not ended
+
+`.ci/run` on a clean clone with an empty HOME, 8 cores, on the machine of the run of a951865, from 02:37 UTC on
+2026-12-27; `make wake` ran beside it from 02:38 to 02:49. At 05:25 UTC (168 minutes in) the spec check had not
+ended: the locked rows' runs had all started, and the count bench and the project rows were running. Seen there:
+- the trim bench's 32 locked runs took 490 to 641 s each (446 s on average in the run of a951865, at trtol 5). A
+  10-cycle copy beside that run took 283 s at the base where it had taken 242 s at 01:00 UTC, so the machine ran
+  about 17 % slower than in the A/Bs;
+- mean128's runs took 3145 to 3580 s of analysis each at tt, slow and slow_cold and 3479 to 3495 s at fast, and
+  the run at fast, 0 FS, had run 64 minutes without ending, against the bench's 60-minute limit;
+- trim_range's runs took 186 to 226 s, against 540 to 731 s.
+The whole CI on this machine takes over three hours and did not fit in the working session.
+
+## The drawn leaves reduced
+
+Magic's netlists of the bias, OTA, CMFB and SC network held 258 MOS, most of them fingers of one device and 16
+of them shorted dummies, so the whole modulator ran about 600 PSP instances where its schematics have about
+470. Since commit 4811f97 `make extract` merges each leaf's parallel fingers (layout/reduce.py, as for the trim
+before; doc/layout.md, Extraction) and signoff/pavleak.toml simulates the reduced netlists. The 10-cycle copy
+of the conversion deck above (tt, 0 FS), with only its cells changed, run on the working machine on
+2026-12-27 from 07:40 UTC with four to nine other runs beside it:
+
+| Cells | Transient iterations | Accepted / rejected time points | CPU s | CPU ms an iteration | Differential state at 3.48 and 12.48 us, V |
+|---|---|---|---|---|---|
+| Magic's netlists (base) | 30078 | 6028 / 2185 | 203 | 6.7 | 0.000070, -0.247570 |
+| reduced | 30564 | 6113 / 2248 | 166 | 5.4 | 0.000071, -0.247576 |
+
+Iteration counts are the solver's own and do not depend on the load; the CPU seconds do, and the two runs had
+unequal neighbours, so the 19 % an iteration is an estimate, which the CI run below measures on whole runs.
+The reduced netlists leave the states within 8 uV of 0.248 V over the 10 cycles, as close as trtol 14 or the
+trapezoidal rule left them to the base.
+
+Further settings on the same deck, at the base cells unless marked (iterations only):
+- itl4 30 or 100: every count as the base, so the 2185 rejected points are rejected for truncation error and
+  not for Newton's failure to converge;
+- bypass 1: every count as the base (the PSP model is an OSDI device, which ngspice does not bypass);
+- chgtol 1e-15: 47576 iterations, 58 % more, so the charge tolerance sets much of the step;
+- trtol 25: 23678 iterations (21 % less); the trapezoidal rule 24881 (17 % less), each with the states within
+  5 uV of the base;
+- reltol 2e-4: stopped 8.005 us in, "trouble with node ibias", on Magic's netlists; on the reduced netlists it
+  ran the whole copy in 25748 iterations. The stops at looser settings come at one place in one deck and at
+  none in the next, as in the A/Bs above, so ten cycles cannot show a setting safe for a 130-cycle run.
+
+Where the accepted points fall in a cycle (the base, cycles 3 to 10): 44 % in the 30 ns after CLK rises and
+37 % in the 30 ns after it falls, in clusters at about 1, 7, 11, 17 and 21 ns after each edge, where the clock
+generator's gates, its RC delay receivers, the drivers and then the switches and the OTA move; the steps
+between stand near the 10 ns maximum.
+
+## The CI run of commit 4811f97
+
+`.ci/run` on a clean clone with an empty HOME, 8 cores, on the working machine of 2026-12-27 (a 2.0 GHz Xeon, the
+kind of the runs of a951865 and 40466e3), from 08:28 UTC, with nothing else running on it until the spec check
+had ended; its first runs on the reduced netlists. Tabulated by `python3 runs/ci_time.py build/signoff/pavleak`
+in that clone:
+
+| Bench | Runs | Cycles a run | Run seconds, summed | Longest run, s | First start, min | Last end, min |
+|---|---|---|---|---|---|---|
+| mean128 | 12 | 129.5, after 2.5 in PD | 28959 | 2818 | 29.9 | 114.9 |
+| trim | 40 | 19, after 2.5 in PD | 14787 | 425 | 5.1 | 125.1 |
+| kcount | 4 | trim search 19 after 2.5 in PD; leak and threshold 8.5 after 1.5; count 6 + K after 1.5 | 8142 | 2743 | 87.0 | 136.4 |
+| wake_slow | 8 | 9 of 8 us, after 2.5 to 3 in PD | 2519 | 332 | 75.1 | 88.7 |
+| wake | 8 | 9, after 2.5 to 3 in PD | 1540 | 225 | 69.0 | 78.5 |
+| ota_step | 4 | 8 of 3.5 us, 3 us of the first in PD | 1270 | 330 | 1.0 | 6.6 |
+| trim_range | 12 | ? | 1256 | 118 | 3.4 | 124.6 |
+| drive_decode | 4 | ? | 962 | 250 | 126.4 | 130.9 |
+| comp_offset | 16 | ? | 837 | 61 | 123.5 | 126.3 |
+| ota_dc | 8 | ? | 640 | 110 | 0.0 | 1.8 |
+| cm_loop | 8 | ? | 544 | 333 | 2.3 | 8.6 |
+| idd | 1 | 14, after 2.5 in PD | 279 | 279 | 86.1 | 90.7 |
+| ota_loop | 8 | ? | 211 | 33 | 1.3 | 2.6 |
+| clk_gap | 5 | ? | 188 | 47 | 126.1 | 126.9 |
+| comp_delay | 4 | ? | 135 | 41 | 125.4 | 126.6 |
+| ipd | 3 | 12, all in PD | 79 | 32 | 86.5 | 127.2 |
+| trim_wake | 4 | ? | 29 | 9 | 123.2 | 123.5 |
+| sc_leak | 12 | ? | 12 | 1 | 123.5 | 123.6 |
+| sc_ron | 4 | ? | 4 | 1 | 123.4 | 123.5 |
+| logic_bench | 1 | ? | 1 | 1 | 108.9 | 109.0 |
+| logic_reset | 1 | ? | 0 | 0 | 109.0 | 109.0 |
+
+Summed run time 62393 s (1040 min) over 167 runs; wall time of the spec check 136.4 min, from 08:29:59 to 10:46:25 UTC; last to finish: kcount.
+Block benches with no cycle count: clk_gap, cm_loop, comp_delay, comp_offset, drive_decode, logic_bench, logic_reset, ota_dc, ota_loop, sc_leak, sc_ron, trim_range, trim_wake.
+
+Against the run of a951865 on the same kind of machine, the summed run time fell from 1403 to 1040 minutes and
+the spec check from 178.0 to 136.4 minutes:
+- mean128: 2158 to 2401 s a run at tt, slow and slow_cold and 2716 to 2819 s at fast, against 3145 to 3580 s and
+  3479 to 3495 s (CI run of 40466e3), about 30 % and 20 % less;
+- trim: 289 to 426 s a run, all 40 through at once, against 420 to 569 s at trtol 5;
+- trim_range: 1256 s in all, against 8164 s, since its code sweep runs in a deck of its own;
+- the block benches on the OTA (ota_dc, ota_loop, ota_step, cm_loop) 2665 s in all, against 2906 s, though
+  cm_loop's slow_cold point in fast mode ran 333 s into its failed operating points.
+The spec check's end is set by the count bench: its four runs start when the 75 runs of the rows before it have
+started, 87 minutes in, and its run at fast took 2743 s. At 1040 run-minutes on 8 cores the check cannot end
+before 130 minutes on this machine, so the CI on it stays over CI's 120 minutes.
+
+The whole CI run took 143.8 minutes (08:28:09 to 10:51:59 UTC): pytest, drawing, extraction and our rule check
+about 2 minutes, the spec check 136.4, and signoff/core.toml 5.6 (SIGNOFF PASS, its spec 323 s). A
+`signoff sim` of cm_loop ran beside the spec check's last two minutes, when only the count bench's run at fast
+was left on one of the eight cores. The spec check ended SIGNOFF FAIL on one item outside the pending list: cm_loop at slow_cold in fast mode solved
+no phi2 operating point on the reduced netlists (the failure note on cm_loop's operating point). The bench now
+gives every node a 1 Tohm shunt; `signoff sim signoff/pavleak.toml cm_loop` on the working tree then gave every
+corner and speed a figure, 76.46 deg at that point, and the seven others as in this run.
+
+## The trapezoidal rule on whole conversion runs
+
+`signoff sim CONFIG mean128 --corner fast` on the working tree of 2026-12-27 after the CI run above, three runs
+under the project's gear and three, from a copy of the tree whose [spice] options said method=trap, side by side
+on the 8 cores with `make wake` beside them for their first 7 minutes:
+
+| vin | gear, s | ones, residue %FS | trapezoidal, s | ones, residue %FS |
+|---|---|---|---|---|
+| -0.5 | 2613 | 32, 0.0210 | 2061 | 32, 0.0207 |
+| 0 | 2684 | 64, 0.0134 | 2155 | 64, 0.0133 |
+| +0.5 | 2595 | 96, 0.0214 | stopped 1960 s in, 123.006 us into the run, "timestep too small, trouble with node ibias" | none |
+
+The trapezoidal rule took about 20 % less where it ran through, with the same counts, but stopped one run of
+three 9 us short of its end, at the net where the looser gear settings stopped. With no rerun a stopped
+conversion run fails its row, and a rerun from the start would cost more than the rule saves, so the benches
+stay at gear.

@@ -132,3 +132,88 @@ measured at every corner yet. tt and slow have not been run with the shunt. Ever
   off: steps of 68.4 and 61.5 uV, the trim's step at slow (runs/trim_step.md). The same sample read -42.14 and
   +30.45 uV at codes 264 and 265 in run 7, about 60 uV higher, before the decode's header and the clock
   generator's wire loads; which of the two moved it was not run apart. The margin is small beside such a shift.
+
+## Run 9, the trim's power-down pulls, at ff 1.32 V 105 C and at the CI corners
+
+- Date: 2026-12-26. "Before" is commit 7fe8aeb. "After" is that commit with the cell, layout and bench of the
+  commit that adds this run: the 14 pulls between the units and their cascodes are removed (the failure note
+  on the trim's power-down pulls).
+- ff 105 C is the project row offset_trimmed_hot (signoff/analog.toml), run as `signoff sim
+  signoff/pavleak.toml trim --corner fast --at temp=105 --samples 8 -j 8` before. After, the row ran in a
+  set with the corners fast, slow and slow_cold and `--samples 8 -j 7`.
+- The "after" runs at fast, slow_cold and ff 105 C used gear's default trtol of 7. tt and slow were then run
+  again with the bench's trtol 5 (`signoff sim signoff/pavleak.toml trim --samples 8 -j 8`, stopped once slow
+  had run).
+- Trim schematic, the other leaves extracted.
+
+| Corner | Residual of each sample (uV) | Largest |
+|---|---|---|
+| ff 1.32 V 105 C, before | 30.50, 55.29, 8.11, 72.40, 34.41, 1.44, 14.95, 57.27 | 72.40 (sample 4), 5 of 8 over |
+| ff 1.32 V 105 C, after | 20.18, 24.17, 10.39, 11.87, 35.51, 21.67, 32.08, 24.43 | 35.51 (sample 5), 2 of 8 over |
+| fast (ff -40 C), after | 15.70, 0.90, 27.70, 6.09, 2.33, 13.57, 19.77, 3.76 | 27.70 (sample 3) |
+| slow_cold, after | 18.94, 10.71, 0.13, 13.92, 5.70, 6.43, 9.77, 14.88 | 18.94 (sample 1) |
+| slow, after, trtol 5 | 20.32, 30.94, 26.03, 21.25, 16.44, 2.22, 23.41, 22.49 | 30.94 (sample 2) |
+| tt, after, trtol 5 | 10.08, 3.30, 3.20, 6.77, 22.33, 9.15, 6.41, 18.23 | 22.33 (sample 5) |
+
+- Before, sample 4 at ff 105 C read -82.2, +72.4 and +160.3 uV at codes 232 to 234. After, the worst samples
+  sit between codes a mean step apart: sample 5 reads -54.85, +35.51 and +111.28 uV at codes 258 to 260,
+  and sample 7 reads -119.35, -32.08 and +43.34 uV at codes 256 to 258. On nominal devices the trim bench gives a
+  range of 20.06 mV each way in fast mode, a mean step of 78 uV. Its largest step is 127.93 uV, against 870.39
+  uV before (`signoff sim signoff/pavleak.toml trim_range --corner fast --at temp=105 --samples 0`), and the
+  slow mode's mean step is 132 uV.
+- With 14 fewer devices ngspice gives every device after them a new mismatch draw, so no sample repeats run 8.
+  slow_cold, where the pulls leaked nothing, shows it: sample 3 read 13.46 uV in run 8 and 0.13 uV here.
+- Slow sample 1 stopped 3.05 us in at trtol 7, with a timestep too small at the IBIAS net, and ran through at
+  trtol 5. Slow sample 2 reads 30.94 uV at code 273 and -31.40 uV at code 272. Its steps of 62.3 and 66.8 uV
+  leave no nearer code: the trim's step at slow (runs/trim_step.md).
+- At trtol 5 the slow samples 2 to 8 moved by at most 0.06 uV from trtol 7.
+- The operating point in power-down converged in all 16 runs at slow_cold and fast.
+
+## Run 10, the CI run of commit a951865
+
+- Date: 2026-12-26, `.ci/run` on a clean clone with an empty HOME, 8 cores. The trim bench ran at trtol 5, with
+  the pulls removed.
+
+| Corner | Residual of each sample (uV) | Largest |
+|---|---|---|
+| tt | 10.08, 3.30, 3.20, 6.77, 22.33, 9.15, 6.41, 18.23 | 22.33 (sample 5) |
+| slow | 20.32, 30.94, 26.03, 21.25, 16.44, 2.22, 23.41, 22.49 | 30.94 (sample 2) |
+| slow_cold | 18.91, 10.83, 0.17, 13.96, 5.73, 6.46, 9.78, 14.89 | 18.91 (sample 1) |
+| fast | 15.54, 0.82, 27.86, 6.17, 2.38, 13.63, stopped, 3.61 | 27.86 of 7 (sample 3) |
+| ff 1.32 V 105 C (offset_trimmed_hot) | 20.16, 24.18, 10.39, 11.90, 35.55, 21.60, 32.09, 24.38 | 35.55 (sample 5), 2 of 8 over |
+
+- tt and slow repeat run 9's trtol 5 runs to the printed digit.
+- fast sample 7 stopped 9.481 us in with a timestep too small at the IBIAS net. At trtol 7 it read 19.77 uV
+  (run 9). Copies of its deck ran through at reltol 5e-5 (19.78 uV), and at reltol 5e-5 with trtol 5 (19.73 uV).
+
+## Run 11, the CI run of commit 40466e3
+
+- Date: 2026-12-27, `.ci/run` on a clean clone with an empty HOME, 8 cores. The trim bench ran as a command bench
+  (benches/deck_bench.py) at the project's trtol 7, and ran a stopped run once more at reltol 5e-5.
+
+| Corner | Residual of each sample (uV) | Largest |
+|---|---|---|
+| tt | 10.17, 3.33, 3.30, 6.72, 22.35, 9.19, 6.40, 18.27 | 22.35 (sample 5) |
+| slow | 20.33, 30.91, 26.06, 21.27, 16.39, 2.25, 23.41, 22.48 | 30.91 (sample 2) |
+| slow_cold | 18.94, 10.71, 0.13, 13.92, 5.70, 6.43, 9.77, 14.88 | 18.94 (sample 1) |
+| fast | 15.70, 0.90, 27.70, 6.09, 2.33, 13.57, 19.77, 3.76 | 27.70 (sample 3) |
+
+- Every run gave a figure. slow sample 1 stopped 3.0466 us in and ran through on its rerun; fast sample 7, which
+  stopped at trtol 5 in run 10, ran through at once and read 19.77 uV, as its copy at trtol 7 did.
+- Against run 10 (trtol 5) the residuals moved by at most 0.17 uV, and slow sample 2 still misses: 30.91 uV.
+
+## Run 12, the CI run of commit 4811f97
+
+- Date: 2026-12-27, `.ci/run` on a clean clone with an empty HOME, 8 cores. The bias, OTA, CMFB and SC network are
+  simulated from their reduced extractions (parallel fingers merged, doc/layout.md), which holds fewer devices
+  than Magic's netlists, and ngspice draws mismatch in device order, so every sample is a new draw again.
+
+| Corner | Residual of each sample (uV) | Largest |
+|---|---|---|
+| tt | 21.85, 3.24, 8.61, 17.01, 3.55, 10.16, 16.32, 6.84 | 21.85 (sample 1) |
+| slow | 15.42, 16.42, 2.90, 30.25, 4.82, 27.34, 5.59, 10.56 | 30.25 (sample 4) |
+| slow_cold | 11.24, 2.57, 0.24, 2.03, 6.20, 11.63, 5.09, 11.11 | 11.63 (sample 6) |
+| fast | 3.40, 12.10, 7.39, 10.79, 12.43, 11.06, 11.60, 9.18 | 12.43 (sample 5) |
+
+- Every run ran through at once, with no stop and no rerun, in 289 to 426 s a run.
+- slow sample 4 misses: codes 267 and 268 read -36.49 and +30.25 uV, a step of 66.7 uV, so no code lies nearer.

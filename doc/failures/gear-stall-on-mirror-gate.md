@@ -44,3 +44,41 @@ and the next step failed down to 1.25e-20 s. The same copy ran through at reltol
 trtol 5, with offsets within 0.01 uV of each other. The count bench (benches/kcount.py) now runs a deck that
 stops with a timestep too small once more at reltol 5e-5 and prints when the first run stopped; the benches run
 by signoff itself have no such rerun, and a stop there still fails the check.
+
+Seen again (2026-12-26, after the trim's power-down pulls were removed): trim at slow sample 1 stopped 3.0466 us
+in, "trouble with node ibias", as the CMFB preset let go, as in the CI run of ae6c7d1. A copy cut at 3.3 us
+stops the same way in 27 s and runs through at trtol 5 and at reltol 5e-5. The trim bench now sets trtol 5, and
+the count bench's rerun of the trim deck adds reltol 5e-5 to that.
+
+Seen again (CI run of a951865, 2026-12-26): with trtol 5 the trim bench's fast sample 7 stopped 9.481 us in,
+"trouble with node ibias", where it had run through at trtol 7 (19.77 uV). Copies of that deck ran through at
+reltol 5e-5 (19.78 uV) and at reltol 5e-5 with trtol 5 (19.73 uV). So trtol 5 moved the stop to another run; no
+one setting is known to run every sample through. The trim bench has no rerun of a stopped run yet.
+
+Seen again (CI run of a951865): the count bench's trim deck at slow_cold, now at the trim deck's trtol 5, stopped
+15.4845 us in, and its rerun, which added reltol 5e-5 after the header, stopped 15.485 us in, since the deck's own
+trtol 5 still held. A copy of that rerun at trtol 7 ran through, with a residual of 5.37 uV as before the pulls
+were removed. The count bench's rerun now puts reltol 5e-5 and trtol 7 after every card of the deck, so that no
+option of the deck outlasts it (ngspice keeps an option's last value).
+
+Fix at the bench (2026-12-27): the trim bench runs as a command bench, benches/deck_bench.py, which runs
+benches/trim.sp with signoff's header and netlist and, where a run stops with a timestep too small, runs it once
+more with the count bench's tighter card (reltol 5e-5, trtol 7) as its last. The deck's own trtol 5 is gone, so
+every trim run is at the project's settings first. `signoff sim signoff/pavleak.toml trim --corner slow --samples 2`
+on the working tree: sample 1 stopped 3.0466 us in as before and its rerun ran through (20.33 uV at code 249);
+sample 2 ran through at once (30.91 uV at code 273, against 30.94 uV at trtol 5 in the CI run of a951865). At tt
+samples 1 and 2 gave 10.17 and 3.33 uV (10.08 and 3.30 uV at trtol 5).
+
+Tried on 2026-12-27, to run the whole-modulator benches at looser settings behind that rerun (copies of the CI
+run decks of a951865, cut to 10 cycles or run whole; runs/ci_time.md, A/Bs of 2026-12-27):
+- reltol 1e-3 stopped mean128 at tt 26.5 us in and at slow 18.0 us in, each "trouble with node ibias"; with KLU
+  in place of Sparse 1.3 as well, at tt 14.0 us and at fast 15.0 us in. So a conversion run at that tolerance
+  stops more often than not, and a rerun from the start costs more than the tolerance saves.
+- KLU at the project's settings stopped the trim deck of slow sample 1 at the same 3.0466 us as Sparse 1.3, so
+  the stop is not the linear solver's.
+- chgtol 1e-12 (at reltol 1e-4 or 1e-3), and chgtol 1e-13 with reltol 1e-3, ran the 10 cycles in 62 to 72 s
+  against 242 s, but the integrator's state stood near zero where the base run read 0.25 V of differential
+  state: the run had lost the clocked behaviour, with no stop to tell. Such settings are not used.
+- itl4 of 3, 5 or 20 left every count of the base run as it was.
+So every whole-modulator bench stays at gear, reltol 1e-4 and trtol 7; only the trim bench and the count bench
+run a stopped run again.
