@@ -8,9 +8,9 @@ measures of the run that went through are printed as they stand in its log, and 
 prints from that log.
 
     python3 benches/deck_bench.py benches/trim.sp
+    python3 benches/deck_bench.py benches/mean128.sp --post benches/mean128.py
 
-The trim bench is the one that uses it. --option and --post are not used by any configuration: reltol 1e-3 and
-looser stopped conversion runs more often than not (runs/ci_time.md), so mean128 stays a plain deck.
+The trim and conversion benches use it. --option is used by no configuration.
 """
 import argparse
 import os

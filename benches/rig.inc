@@ -6,6 +6,13 @@
 * off there and leak almost nothing. The 1 Tohm shunt draws 0.55 pA from a node at VCM.
 .option rshunt=1e12
 
+* Every whole-modulator deck integrates at trtol 25 against ngspice's 7, which takes about a fifth fewer
+* iterations, within 6 uV of trtol 7 in the state over ten cycles at each corner and within 0.4 uV in the trim
+* bench's offsets (runs/ci_time.md, trtol 25 on the voltage reference). trtol 50 stopped a trim run with a
+* timestep too small. The benches that run a stopped deck again do so at trtol 7 and reltol 5e-5
+* (benches/kcount.py, RETRY_OPTION).
+.option trtol=25
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -16,16 +23,20 @@ vnext vdd_next 0 {vddd}
 * The PMU's 1 uA, modelled by its output law rather than by its transistors: the current falls smoothly to
 * zero as the pin comes within a few tenths of a volt of the PMU's supply (tanh, 0.1 V, so 1 % low at 0.26 V
 * from the supply, about where a long-channel PMOS mirror leaves saturation), and it follows the reference
-* ipmuref at once (the wake bench steps it by 1 %). In power-down the IP draws nothing, so the pin rises to
-* the supply. vpin, on the PMU's supply side of the output, carries the PMU's output current.
+* vpmuref at once (1 V for 1 uA; the wake bench steps it by 1 %). In power-down the IP draws nothing, so the
+* pin rises to the supply. vpin, on the PMU's supply side of the output, carries the PMU's output current.
+*
+* The reference is a voltage source. As 1 uA into 1 Mohm it was a node held by 1 uS alone that scaled the
+* law, and runs stopped with a timestep too small, 'trouble with node ibias', however short the step: with
+* the source in its place, four such stops reproduced at reltol 1e-4 ran through (the failure note on the
+* gear stall at the mirror gate).
 *
 * No loop of capacitors and voltage sources: the ammeter sat between the PMU's output and the pin, and each
 * side carried capacitance (the mirror's drain junctions to its supply, then pad capacitance), so the
 * charge between them was set by an ideal source. Such a loop stopped ngspice with a timestep too small at
 * the PMU's output again and again (the PMU gate-line failure note), at last with this output law in place of
 * the mirror, under gear with trtol 14 (trim at tt, sample 2, 7.0 us into the run).
-ipmuref 0 pmuref dc 1u
-rpmuref pmuref 0 1meg $ 1 V for 1 uA: the scale of the output law
+vpmuref pmuref 0 dc 1 $ the scale of the output law: 1 V for 1 uA
 vpin pmu pmuo 0
 bpmu pmuo ibias i = 1e-6 * v(pmuref) * tanh((v(pmu) - v(ibias)) / 0.1)
 

@@ -28,7 +28,7 @@ save v(xdut.outp) v(xdut.outn) v(vcm) v(ibias) v(xdut.vbcm) v(xdut.vcn) v(xdut.v
 stop when time > $&tstep
 tran 10n $&tstop
 delete all
-alter ipmuref dc = 1.01u
+alter vpmuref dc = 1.01
 resume
 
 * LEVELS AT EACH DECISION

@@ -361,3 +361,40 @@ The trapezoidal rule took about 20 % less where it ran through, with the same co
 three 9 us short of its end, at the net where the looser gear settings stopped. With no rerun a stopped
 conversion run fails its row, and a rerun from the start would cost more than the rule saves, so the benches
 stay at gear.
+
+## trtol 25 on the voltage reference
+
+On 2026-12-27, on the working machine of that day (8 cores of an AMD EPYC; the 10-cycle copy below ran in 103 s
+alone and in 112 to 118 s with seven copies beside it, where the 2.0 GHz Xeon of the runs above took 172 s
+alone), the IBIAS stops were reproduced and mended at their cause, the rig's PMU reference (the failure note
+on the gear stall at the mirror gate): pmuref, a 1 uA source into 1 Mohm, is now a 1 V voltage source. With it,
+the 10-cycle copy of the conversion deck (tt, 0 FS, the reduced netlists of 4811f97) ran at each corner under
+each setting below, and no run stopped. Iterations are ngspice's own and do not depend on the load; the
+differential state is v(outp) - v(outn) 20 ns before the tenth cycle's end.
+
+| Setting | tt | slow | slow_cold | fast | State against the base, uV (tt, slow, slow_cold, fast) |
+|---|---|---|---|---|---|
+| gear, reltol 1e-4, trtol 7 (base) | 30588 | 28478 | 30797 | 32267 | |
+| trtol 14 | 25793 | 24554 | 26077 | 27780 | +0.3, -1.1, -2.4, -2.9 |
+| trtol 25 | 23991 | 21262 | 23094 | 26075 | -3.6, -1.5, -3.7, -5.0 |
+| trapezoidal rule, trtol 14 | 23502 | 21227 | 21610 | 24652 | -12.8, -1.5, -2.7, +1.3 |
+| trtol 50 | 21749 | 19963 | 20681 | 23470 | -10.6, -7.2, -10.9, -4.9 |
+| reltol 2e-4, trtol 25 | stopped 3.505 us in | 19983 | stopped 11.53 us in | 23015 | |
+
+trtol 25 takes 19 to 25 % fewer iterations than the base. The trim bench's residual at the best code, on the
+voltage reference, from copies of the trim deck at the project's header with only the option changed, against
+reltol 1e-5 (samples 1 and 2, seeds 1 and 2):
+
+| Sample | reltol 1e-5 | base | trtol 25 | trtol 50 |
+|---|---|---|---|---|
+| tt 1 | 4.704 | 4.731 | 4.391 | 5.179 |
+| tt 2 | 15.891 | 15.955 | 16.103 | 15.974 |
+| slow 1 | 15.467 | 15.418 (on the old reference) | 15.596 | stopped 10.007 us in |
+| slow 2 | 16.407 | 16.454 | 16.573 | 16.703 |
+
+Each sample's runs that ran through found the same best code. trtol 25 stays within 0.31 uV of reltol 1e-5, against
+0.06 uV for the base. In the same runs of slow sample 2, with eight beside each other, the trim deck took 156 s
+at the base, 126 s at trtol 25 and 115 s at trtol 50 of one core. So the rig sets trtol 25 at reltol 1e-4 for
+every whole-modulator deck; ota_step, which reads a settling time off its waveform, keeps trtol 7. mean128 now
+runs through benches/deck_bench.py, which runs a stopped deck once more at reltol 5e-5 and trtol 7, as the trim
+and count benches do; the wake, idd and ipd decks have no such rerun.

@@ -82,3 +82,22 @@ run decks of a951865, cut to 10 cycles or run whole; runs/ci_time.md, A/Bs of 20
 - itl4 of 3, 5 or 20 left every count of the base run as it was.
 So every whole-modulator bench stays at gear, reltol 1e-4 and trtol 7; only the trim bench and the count bench
 run a stopped run again.
+
+Cause, as far as found (2026-12-27, on the reduced netlists of commit 4811f97): the rig's PMU reference.
+The output law scales with v(pmuref), and pmuref was a 1 uA source into 1 Mohm, a node that only 1 uS held.
+Four stops were reproduced at reltol 1e-4, each "trouble with node ibias" and each failing at every step
+down to 1.25e-19 s: the 10-cycle copy of the conversion deck (tt, 0 FS) with a 100 ns step limit, 2.9587 us
+in, and with trtol 100, 5.0067 us in, and again without the rig's shunt, 2.878 us in; and the trim deck of
+slow sample 1 at trtol 14, 3.0426 us in, as the CMFB preset let go. With rpmuref 1 ppm higher the first
+of them ran through and the trtol 100 stop stayed at 5.0067 us, so that one at least is no chance of the
+trajectory. With pmuref a 1 V voltage source and the law unchanged, all four ran through. The same law split
+into a linear VCCS and a B-source correction that is zero while converting mended the three conversion
+stops and not the trim deck's. An ideal 1 uA source in place of the law ran through the trim deck and the
+first two conversion stops (not tried on the third), but leaves the pin without compliance in PD. How the
+weak node stops the iteration was not traced inside ngspice.
+
+Fix: vpmuref is a voltage source (benches/rig.inc), and the wake bench steps it by 1 %. Not mended: at
+reltol 2e-4 with trtol 25 the conversion copy still stopped at tt (3.505 us in) and slow_cold (11.53 us in),
+and at trtol 50 the trim deck of slow sample 1 stopped 10.007 us in, each naming IBIAS. So the rig sets
+trtol 25 at reltol 1e-4 (runs/ci_time.md, trtol 25 on the voltage reference), and the conversion bench now
+runs through benches/deck_bench.py as the trim bench does, so that a stopped run is run once more.
