@@ -111,7 +111,7 @@ which CI prints, with the best figure and the reason of each. The locked limits 
 | cells/ | one hand-written SPICE subcircuit per block, and the levels pavleak_core and pavleak |
 | layout/ | the gdstk scripts of the drawn leaves, the PCell bridge, our own rule check and the netlist reduction |
 | benches/ | ngspice decks and command benches, one per row |
-| rtl/ | the sequencer in SystemVerilog |
+| rtl/ | the sequencer and the burst counter in SystemVerilog |
 | model/ | the real-number SystemVerilog model and its runner |
 | tester/ | the Python solver and trim search of the tester |
 | sizing/ | the gm/ID tables and the sizing script |

@@ -72,6 +72,25 @@ falling edge, and the first valid decision moved from 1.5 to 2.5 us (wake at tt,
 rig's PMU node; run with a PMOS mirror as the PMU's output, which the rig no longer uses, see that note). The rig
 carries 0.5 pF of the PMU's output and 1 pF of the IP's side on the one net.
 
+**Burst count.** The burst counter (rtl/pavleak_burst.sv) counts the ones of DOUT over 128 cycles, sampled
+on the falling edges as the sequencer samples them, and then holds the count with VALID asserted. A burst
+starts at the release of PD or RST_N, with the bit strobed on the first CLK rise after the release, or with
+the bit of the falling edge that takes a rising START. A START inside a burst restarts the burst from that
+bit, and a START held high is one start. PD clears SUM and VALID and gates the counter's clock off.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK, RST_N, PD | in | as for the sequencer |
+| START | in | rising edge starts a burst, taken on the falling edge |
+| DOUT | in | modulator bit |
+| SUM[7:0] | out | ones counted so far, 0 to 128, final while VALID is high |
+| VALID | out | burst complete |
+
+A release of PD on a rising edge lines the burst up with the first decision by the rule above. After a
+release on a falling edge the phases may start a cycle late in fast mode, and the counter then takes DOUT's
+power-down low as its first bit (not simulated with the circuit), so PD should be released on a rising edge,
+or START raised two or more cycles after PD falls.
+
 The leakage test uses the same capacitors, OTA and comparator. The tester trims the offset first, runs phase I
 and phase II at both polarities with a 1.2 mV test level, and hands the counts to the solver
 (`make solve KP=.. KN=..`).
