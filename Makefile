@@ -5,7 +5,7 @@ CORNER ?= tt
 KP ?=
 KN ?=
 
-.PHONY: all cosim sizing gds extract rules wake leaktest solve kcount-negative crossings pytest signoff test
+.PHONY: all cosim sizing gds extract rules wake leaktest solve kcount-negative crossings flow pytest signoff test
 
 all: cosim
 
@@ -71,6 +71,10 @@ crossings: cosim extract
 	  signoff sim crossings/crossings.toml mean128 --corner $$c --at vin=-0.5,0,0.5 -j 3 --out build/crossings/mean128_$$c || status=1; \
 	done; \
 	exit $$status
+
+# The logic through the kit's OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
 
 # CHECKS
 pytest:

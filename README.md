@@ -96,6 +96,7 @@ Other targets:
 | `make gds` | draws the core's leaves (bias, OTA, CMFB, trim, switched-capacitor network) into build/gds/ with gdstk and the kit's PCells |
 | `make extract` | extracts the drawn leaves and merges their parallel fingers into build/reduced/ for simulation |
 | `make rules` | measures LU.b and the wide-metal spacing rules on each drawn leaf with our own script (layout/rules.py) |
+| `make flow` | takes rtl/pavleak_logic.sv (sequencer and burst counter) through the kit's OpenROAD flow into build/flow/ and prints the worst setup slack at the slow corner, the worst hold slack at the fast corner and the violations left after detailed routing |
 
 ## Sign-off
 
@@ -111,7 +112,8 @@ which CI prints, with the best figure and the reason of each. The locked limits 
 | cells/ | one hand-written SPICE subcircuit per block, and the levels pavleak_core and pavleak |
 | layout/ | the gdstk scripts of the drawn leaves, the PCell bridge, our own rule check and the netlist reduction |
 | benches/ | ngspice decks and command benches, one per row |
-| rtl/ | the sequencer and the burst counter in SystemVerilog |
+| rtl/ | the sequencer, the burst counter and pavleak_logic, their top, in SystemVerilog |
+| flow/ | the OpenROAD flow's configuration, constraints and report parser for pavleak_logic |
 | model/ | the real-number SystemVerilog model and its runner |
 | tester/ | the Python solver and trim search of the tester |
 | sizing/ | the gm/ID tables and the sizing script |
