@@ -8,9 +8,6 @@ ota_step integrator settling to 0.1 percent, largest step, fast mode
 .include ../cells/pavleak.spice
 .include ../cells/pavleak_core.spice
 .include rig.inc
-* The settling time is read off the waveform to 0.1 % of the step, so this bench keeps ngspice's trtol and
-* not the rig's.
-.option trtol=7
 
 * SELECTS
 * Cycles 0 to 2 sample VCM while the bias wakes, cycle 3 takes the input straight, cycles 4 and 5 crossed.

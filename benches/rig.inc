@@ -6,13 +6,6 @@
 * off there and leak almost nothing. The 1 Tohm shunt draws 0.55 pA from a node at VCM.
 .option rshunt=1e12
 
-* Every whole-modulator deck integrates at trtol 25 against ngspice's 7, which takes about a fifth fewer
-* iterations, within 6 uV of trtol 7 in the state over ten cycles at each corner and within 0.4 uV in the trim
-* bench's offsets (runs/ci_time.md, trtol 25 on the voltage reference). trtol 50 stopped a trim run with a
-* timestep too small. The benches that run a stopped deck again do so at trtol 7 and reltol 5e-5
-* (benches/kcount.py, RETRY_OPTION).
-.option trtol=25
-
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

@@ -362,15 +362,15 @@ three 9 us short of its end, at the net where the looser gear settings stopped. 
 conversion run fails its row, and a rerun from the start would cost more than the rule saves, so the benches
 stay at gear.
 
-## trtol 25 on the voltage reference
+## The voltage reference and trtol 25
 
 On 2026-12-27, on the working machine of that day (8 cores of an AMD EPYC; the 10-cycle copy below ran in 103 s
 alone and in 112 to 118 s with seven copies beside it, where the 2.0 GHz Xeon of the runs above took 172 s
-alone), the IBIAS stops were reproduced and mended at their cause, the rig's PMU reference (the failure note
+alone), four IBIAS stops at reltol 1e-4 were reproduced and mended by the rig's PMU reference (the failure note
 on the gear stall at the mirror gate): pmuref, a 1 uA source into 1 Mohm, is now a 1 V voltage source. With it,
-the 10-cycle copy of the conversion deck (tt, 0 FS, the reduced netlists of 4811f97) ran at each corner under
-each setting below, and no run stopped. Iterations are ngspice's own and do not depend on the load; the
-differential state is v(outp) - v(outn) 20 ns before the tenth cycle's end.
+the 10-cycle copy of the conversion deck (tt, 0 FS, the reduced netlists of 4811f97) ran under each setting
+below at each corner. Iterations are ngspice's own and do not depend on the load; the differential state is
+v(outp) - v(outn) 20 ns before the tenth cycle's end.
 
 | Setting | tt | slow | slow_cold | fast | State against the base, uV (tt, slow, slow_cold, fast) |
 |---|---|---|---|---|---|
@@ -392,9 +392,14 @@ reltol 1e-5 (samples 1 and 2, seeds 1 and 2):
 | slow 1 | 15.467 | 15.418 (on the old reference) | 15.596 | stopped 10.007 us in |
 | slow 2 | 16.407 | 16.454 | 16.573 | 16.703 |
 
-Each sample's runs that ran through found the same best code. trtol 25 stays within 0.31 uV of reltol 1e-5, against
-0.06 uV for the base. In the same runs of slow sample 2, with eight beside each other, the trim deck took 156 s
-at the base, 126 s at trtol 25 and 115 s at trtol 50 of one core. So the rig sets trtol 25 at reltol 1e-4 for
-every whole-modulator deck; ota_step, which reads a settling time off its waveform, keeps trtol 7. mean128 now
-runs through benches/deck_bench.py, which runs a stopped deck once more at reltol 5e-5 and trtol 7, as the trim
-and count benches do; the wake, idd and ipd decks have no such rerun.
+Each sample's runs that ran through found the same best code. trtol 25 stays within 0.31 uV of reltol 1e-5,
+against 0.06 uV for the base. In the same runs of slow sample 2, with eight beside each other, the trim deck took
+156 s at the base, 126 s at trtol 25 and 115 s at trtol 50 of one core.
+
+Two whole conversion runs at trtol 25 on the voltage reference, `signoff sim signoff/pavleak.toml mean128` at tt
+0 FS and at fast +0.5 FS through benches/deck_bench.py, both stopped with a timestep too small, "trouble with
+node ibias": tt 57.006 us in after 397 s and fast 7.004 us in after 52 s. Ten cycles, like the trim runs, are
+too short to show a setting safe for a run of 132, as before. So every bench stays at gear, reltol 1e-4 and
+trtol 7, and trtol 25 is not used. What stays from this work: the voltage reference, which mended the four
+stops reproduced at reltol 1e-4, and mean128 runs through benches/deck_bench.py, which runs a stopped deck once
+more at reltol 5e-5 and trtol 7, as the trim and count benches do. The wake, idd and ipd decks have no such rerun.

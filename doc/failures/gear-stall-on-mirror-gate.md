@@ -96,8 +96,10 @@ stops and not the trim deck's. An ideal 1 uA source in place of the law ran thro
 first two conversion stops (not tried on the third), but leaves the pin without compliance in PD. How the
 weak node stops the iteration was not traced inside ngspice.
 
-Fix: vpmuref is a voltage source (benches/rig.inc), and the wake bench steps it by 1 %. Not mended: at
-reltol 2e-4 with trtol 25 the conversion copy still stopped at tt (3.505 us in) and slow_cold (11.53 us in),
-and at trtol 50 the trim deck of slow sample 1 stopped 10.007 us in, each naming IBIAS. So the rig sets
-trtol 25 at reltol 1e-4 (runs/ci_time.md, trtol 25 on the voltage reference), and the conversion bench now
-runs through benches/deck_bench.py as the trim bench does, so that a stopped run is run once more.
+Fix: vpmuref is a voltage source (benches/rig.inc), and the wake bench steps it by 1 %. Not mended: the
+other stops of looser settings. At reltol 2e-4 with trtol 25 the conversion copy still stopped at tt (3.505 us
+in) and slow_cold (11.53 us in), and at trtol 50 the trim deck of slow sample 1 stopped 10.007 us in. At
+trtol 25 with reltol 1e-4 the 10-cycle copies ran through at all four corners, but both whole conversion runs
+tried stopped, at tt 0 FS 57.006 us in and at fast +0.5 FS 7.004 us in, each naming IBIAS. So the benches keep
+trtol 7 at reltol 1e-4 (runs/ci_time.md, The voltage reference and trtol 25), and the conversion bench now runs
+through benches/deck_bench.py as the trim bench does, so that a stopped run is run once more at reltol 5e-5.
