@@ -641,7 +641,7 @@ def tightened(text):
 
 def errors(log):
     return [line for line in log.splitlines()
-            if re.search(r"^\s*error|Timestep too small|simulation\(s\) aborted|interrupted due to error|Unable to open|"
+            if re.search(r"^\s*error\b|Timestep too small|simulation\(s\) aborted|interrupted due to error|Unable to open|"
                          r"unknown subckt|no such|^\s*meas .* failed!", line, re.IGNORECASE)]
 
 

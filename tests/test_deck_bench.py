@@ -5,7 +5,7 @@ from benches import deck_bench, kcount
 HEADER = "* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.option seed=1 reltol=1e-4 method=gear\n.temp 27\n.param vdd=1.2\n.param vddd=1.2\n.param vin=-0.5\n"
 DECK = "mean128 test deck\n.param tclk=1u vin=0.5\n.include rig.inc\n.option rshunt=1e12\n.tran 10n 132u\n.end\n"
 CLEAN = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nones = 3.20000e+01\ny0 = 6.9e-05\n"
-         "y128 = -9.4e-03\nfull_scale = 2.5e-01\ninput_fs = -5.0e-01\nStack = 0 bytes.\n"
+         "y128 = -9.4e-03\nfull_scale = 2.5e-01\ninput_fs = -5.0e-01\nerror_pct_fs        =  0.00000e+00\nStack = 0 bytes.\n"
          "Total analysis time (seconds) = 12.5\n")
 STOPPED = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\ndoAnalyses: TRAN:  Timestep too small; time = 1.80079e-05, timestep = 1.25e-20: trouble with node \"ibias\"\n"
 
@@ -66,7 +66,7 @@ def test_a_missing_or_empty_deck_fails(signoff_run, tmp_path):
 
 def test_measures_keep_the_values_and_drop_the_memory_lines():
     assert deck_bench.measures(CLEAN) == ["ones = 3.20000e+01", "y0 = 6.9e-05", "y128 = -9.4e-03", "full_scale = 2.5e-01",
-                                          "input_fs = -5.0e-01"]
+                                          "input_fs = -5.0e-01", "error_pct_fs        =  0.00000e+00"]
 
 
 @pytest.mark.parametrize("log, message", [("ones = 1\n", "no analysis"),

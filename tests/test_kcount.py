@@ -404,6 +404,11 @@ def test_errors_catch_a_failed_measure():
     assert kcount.errors("state = 1e-3\nNote: Dynamic gmin stepping completed\n") == []
 
 
+def test_a_measure_named_error_is_not_an_error():
+    log = "error_pct_fs        =  0.00000e+00\nERROR: fatal error in ngspice, exit(1)\nError on line 12 :\n"
+    assert kcount.errors(log) == ["ERROR: fatal error in ngspice, exit(1)", "Error on line 12 :"]
+
+
 
 # RERUN OF A STOPPED RUN
 
