@@ -20,19 +20,17 @@ counts of both polarities.
 
 ## Results
 
-From the CI run of commit 4811f97 on 2026-12-27 (`.ci/run` on a clean clone with an empty HOME, 8 cores of a
-2.0 GHz Xeon, from 08:28 UTC; the spec check of `signoff run signoff/pavleak.toml` 136.4 minutes, runs/ci_time.md),
-except cm_pm, which names its own run. That spec check ended SIGNOFF FAIL on one item outside the pending list:
-cm_loop at slow_cold in fast mode solved no phi2 operating point. Commit 6b26c92 gives that bench a 1 Tohm shunt
-on every node (the failure note on cm_loop's operating point), and `signoff sim signoff/pavleak.toml cm_loop` on
-it gave every corner and speed a figure; the whole CI has not run on that commit. Every other failing item of the
-run is on the pending list. "Extracted, trim schematic" means the bias, OTA, CMFB and switched-capacitor network
-from their drawn layouts (Magic, capacitance only, with parallel fingers merged and shorted dummies dropped by
-layout/reduce.py; doc/layout.md, Extraction) with the trim, comparator, clock generator and drivers as
-schematics, since signoff/pavleak.toml simulates the trim as a schematic; the trim runs drawn only in
-signoff/core.toml, which also simulates Magic's unreduced netlists of the other leaves. The full lists of corners
-and project rows are in build/signoff/pavleak/spec/table.md after a run. Crossings beyond the four corners (split
-supplies among them) are in doc/crossings.md, which says which netlists each run used.
+From the CI run of commit 31edfc9 on 2026-12-27 (`.ci/run` on a clean clone with an empty HOME, 8 cores of an
+AMD EPYC, from 16:00 UTC; 54.3 minutes in all and 51.1 for the spec check, runs/ci_time.md). `signoff run
+signoff/pavleak.toml` ended SIGNOFF OPEN, with every failing item on the pending list and both planted faults
+caught, and signoff/core.toml ended SIGNOFF PASS; the run exited 0. "Extracted, trim schematic"
+means the bias, OTA, CMFB and switched-capacitor network from their drawn layouts (Magic, capacitance only,
+with parallel fingers merged and shorted dummies dropped by layout/reduce.py; doc/layout.md, Extraction) with
+the trim, comparator, clock generator and drivers as schematics, since signoff/pavleak.toml simulates the trim
+as a schematic; the trim runs drawn only in signoff/core.toml, which also simulates Magic's unreduced netlists
+of the other leaves. The full lists of corners and project rows are in build/signoff/pavleak/spec/table.md after
+a run. Crossings beyond the four corners (split supplies among them) are in doc/crossings.md, which says which
+netlists each run used.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -40,12 +38,12 @@ supplies among them) are in doc/crossings.md, which says which netlists each run
 | ota_gain_max (project row), greatest gain | <= 74 dB | 72.29 dB | fast, fast mode | extracted, trim schematic | met |
 | ota_settle, 0.1 % settling of the largest step | <= 400 ns | 368.7 ns | slow | extracted, trim schematic | met |
 | ota_pm, differential loop phase margin, worse of phi1 and phi2 | >= 60 deg | 63.34 deg (phi1) | fast, fast mode | extracted, trim schematic | met |
-| cm_pm, common-mode loop phase margin, worse of phi1 and phi2 | >= 45 deg | 70.90 deg (phi1), `signoff sim` of cm_loop on the working tree of 6b26c92, every corner and speed with a figure (76.46 deg at slow_cold in fast mode, which had none in the CI run of 4811f97) | slow, fast mode | extracted, trim schematic | met |
+| cm_pm, common-mode loop phase margin, worse of phi1 and phi2 | >= 45 deg | 70.90 deg (phi1) | slow, fast mode | extracted, trim schematic | met |
 | trim_range, offset nulled each way | >= 6 mV | 7.27 mV | slow_cold | extracted, trim schematic | met |
 | trim_step (project row), largest step between codes, 8 samples | <= 50 uV | 109.01 uV, 7 of 8 over | tt, sample 6 | extracted, trim schematic | unmet, pending |
 | trim_wake (project row), trim current within 1 % after release | <= 0.9 us | 1.66 us | slow | extracted, trim schematic | unmet, pending |
-| offset_trimmed, residual at the best code, 8 samples | <= 30 uV | 30.25 uV: codes 267 and 268 read -36.49 and +30.25 uV, so the trim's step at slow leaves no nearer code (runs/offset_trimmed.md run 12); every other sample at the four corners under 28 uV, and every run ran through at once | slow, sample 4 | extracted, trim schematic | unmet, pending |
-| offset_trimmed_hot (project row), the same at ff 1.32 V 105 C | <= 30 uV | 40.51 uV, 1 of 8 over: codes 250 and 251 read -44.70 and +40.51 uV; the mean step of 78 uV there leaves the best code up to half a step off | ff 105 C, sample 8 | extracted, trim schematic | unmet, pending |
+| offset_trimmed, residual at the best code, 8 samples | <= 30 uV | 30.26 uV: codes 267 and 268 read -36.48 and +30.26 uV, so the trim's step at slow leaves no nearer code (runs/offset_trimmed.md run 13); every other sample at the four corners under 28 uV, and every run ran through at once | slow, sample 4 | extracted, trim schematic | unmet, pending |
+| offset_trimmed_hot (project row), the same at ff 1.32 V 105 C | <= 30 uV | 40.52 uV, 1 of 8 over: codes 250 and 251 read -44.71 and +40.52 uV; the mean step of 78 uV there leaves the best code up to half a step off | ff 105 C, sample 8 | extracted, trim schematic | unmet, pending |
 | conversion_tt and conversion, 128-bit mean at -0.5, 0, +0.5 FS | <= 2 %FS | 0 %FS | every corner | extracted, trim schematic | met |
 | conversion_residue (project row), the mean with the integrator's residue | <= 0.8 %FS | 0.050 %FS | slow, +0.5 FS | extracted, trim schematic | met |
 | wake_fast, release to first valid decision | <= 2 us | 2.02 us on every rising-edge release at tt, slow and slow_cold; every falling-edge release meets it (1.51 to 1.52 us), and ff -40 C meets it on both edges (1.51 and 1.00 us). Missed at ff 105 C too, at both supplies and on both edges: 2.51 and 3.01 us at 1.32 V, 3.51 and 4.01 us at 1.08 V (falling, rising edge; doc/crossings.md, commit 31a4743). There the output common mode sets the time | slow_cold, edge 1; ff 1.08 V 105 C, edge 1 | extracted, trim schematic | unmet, pending |
@@ -53,23 +51,23 @@ supplies among them) are in doc/crossings.md, which says which netlists each run
 | idd_fast, VDDA current converting | <= 40 uA | 21.01 uA | tt | extracted, trim schematic | met |
 | ipd, power-down current of every pin, trim code 256 | <= 500 nA | 293.96 nA, without the sequencer's cells | fast, 105 C | extracted, trim schematic | met |
 | ipd_codes (project row), the same at trim codes 255 and 511 | <= 500 nA | 299.71 nA at code 511, the worst of all 512 codes in the sweep of commit 31a4743 (runs/ipd_codes.md) | fast, 105 C, code 511 | extracted, trim schematic | met |
-| kcount, count against the model from block parameters | <= 3 | 1 count at tt and fast (67 against 68, 107 against 108), 0 at slow and slow_cold (37, 73) | tt and fast | extracted, trim schematic, and model | met |
+| kcount, count against the model from block parameters | <= 3 | 1 count at tt (67 against 68), 0 at slow, slow_cold and fast (37, 73, 107) | tt | extracted, trim schematic, and model | met |
 | model_mean, model against transistors | <= 1.6 %FS | not built | | | pending |
 | model_sndr (stretch) | >= 60 dB | not built | | | pending |
-| logic_bench, failures | 0 | 0 | | Icarus | met |
+| logic_bench, failures of the sequencer's and the burst counter's benches | 0 | 0 | | Icarus | met |
 | logic_reset, unknown outputs | 0 | 0 | | Icarus | met |
-| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not built | | | pending |
+| flow_setup, flow_hold, flow_route, pavleak_logic through the kit's OpenROAD flow | >= 0 ns, >= 0 ns, 0 | 3.93 ns at the slow corner, 0.110 ns at the fast corner, 0 violations | | ORFS, 20 ns clock, 5 % derate | met |
 
 The earlier CI runs and what each read are in runs/ci_time.md and runs/offset_trimmed.md. Until 4811f97 the bias,
 OTA, CMFB and SC network ran from Magic's unreduced netlists; on those, wake_fast at slow on a falling-edge
-release missed its first decision by one cycle (2.52 us, CI run of a951865), where the run of 4811f97 passed it
-with ITRIM 0.71 mV off against its 0.74 mV window.
+release missed its first decision by one cycle (2.52 us, CI run of a951865), where the reduced ones pass it with
+ITRIM 0.71 mV off against its 0.74 mV window. The CI runs of 4811f97 and earlier were on a 2.0 GHz Xeon, where a
+run takes about 2.5 times as long; the CI of 4811f97 took 143.8 minutes there.
 
 signoff/core.toml on the drawn leaves, in the same CI run (the trim's netlist reduced by layout/reduce.py, the
 other leaves Magic's own): SIGNOFF PASS, with DRC clean, LVS matched, the planted layout fault caught, and
 ota_gain_drawn 60.73 dB (slow, fast mode; 60.727 dB as on the reduced OTA), sc_ron_drawn 3.46 kohm (slow_cold),
-cmfb_preset 0.36 to 0.73 us and trim_range_drawn 7.27 mV (slow_cold), all met. That whole CI run took 143.8
-minutes and exited 2, on pavleak.toml's SIGNOFF FAIL.
+cmfb_preset 0.36 to 0.73 us and trim_range_drawn 7.27 mV (slow_cold), all met.
 
 The leakage test on the model (`make leaktest`, p = 0.999, 20 uV of residual offset) gives k+ = 48 and k- = 14,
 which the solver turns back into p = 0.9990182 and 20.0 uV.

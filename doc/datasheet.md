@@ -91,37 +91,43 @@ release on a falling edge the phases may start a cycle late in fast mode, and th
 power-down low as its first bit (not simulated with the circuit), so PD should be released on a rising edge,
 or START raised two or more cycles after PD falls.
 
+**Logic timing.** The sequencer and the burst counter, under one top (rtl/pavleak_logic.sv, with the burst
+counter's START on its own pin BURST_START), go through the kit's OpenROAD flow (`make flow`) against a 20 ns
+clock, 50 times faster than the modulator's, with a 5 % derate. In the CI run of commit 31edfc9 the worst
+setup slack at the slow corner was 3.93 ns, the worst hold slack at the fast corner 0.110 ns (the state
+register to SEL_REF), and detailed routing left no violation. The cells of the flow's netlist are not yet in the
+power-down bench.
+
 The leakage test uses the same capacitors, OTA and comparator. The tester trims the offset first, runs phase I
 and phase II at both polarities with a 1.2 mV test level, and hands the counts to the solver
 (`make solve KP=.. KN=..`).
 
 ## Performance
 
-Figures from the CI run of commit 4811f97 on 2026-12-27 (`signoff run signoff/pavleak.toml` inside `.ci/run`)
-at the CI corners (tt; ss 1.08 V 105 C; ss 1.08 V -40 C; ff 1.32 V -40 C), except the common-mode margin, which
-names its own run; the typical column is the tt value of the same run. They are from the extracted bias, OTA,
-CMFB and switched-capacitor network, with parallel fingers merged (the layout note, Extraction), and the trim,
-comparator, clock generator and drivers as schematics (that configuration simulates the trim as a schematic).
-Crossings beyond these corners are in the crossings note (doc/crossings.md), from schematics. The README's table
-lists every row with its limit and status.
+Figures from the CI run of commit 31edfc9 on 2026-12-27 (`signoff run signoff/pavleak.toml` inside `.ci/run`)
+at the CI corners (tt; ss 1.08 V 105 C; ss 1.08 V -40 C; ff 1.32 V -40 C); the typical column is the tt value of
+the same run. They are from the extracted bias, OTA, CMFB and switched-capacitor network, with parallel fingers
+merged (the layout note, Extraction), and the trim, comparator, clock generator and drivers as schematics (that
+configuration simulates the trim as a schematic). Crossings beyond these corners are in the crossings note
+(doc/crossings.md), from schematics. The README's table lists every row with its limit and status.
 
 | Quantity | Typical | Worst | Worst at |
 |---|---|---|---|
 | OTA DC gain over +-0.4 V, fast mode | 67.7 dB | 60.7 to 72.3 dB | slow and fast |
 | Differential loop phase margin, fast mode, worse of phi1 and phi2 | 66.4 deg (phi1; 80.0 in phi2) | 63.3 deg | fast, phi1 |
-| Common-mode loop phase margin, fast mode, worse of phi1 and phi2 | 71.7 deg (phi1; 82.8 in phi2) | 70.9 deg, `signoff sim` of cm_loop on commit 6b26c92 | slow, phi1 |
+| Common-mode loop phase margin, fast mode, worse of phi1 and phi2 | 71.7 deg (phi1; 82.8 in phi2) | 70.9 deg | slow, phi1 |
 | Integrator settling to 0.1 %, 0.375 V step | 335.4 ns | 368.7 ns | ss 1.08 V 105 C |
 | Trim range, each direction (trim schematic) | 9.74 mV | 7.27 mV | slow_cold |
 | Largest trim step, 8 samples (trim schematic) | | 109.0 uV (over the 50 uV row) | tt, sample 6 |
-| Residual offset at the best code, 8 samples (trim schematic) | 21.9 uV (worst of 8 at tt) | 30.25 uV (over the 30 uV row), runs/offset_trimmed.md run 12 | ss 1.08 V 105 C, sample 4 |
-| Residual offset at the best code at ff 1.32 V 105 C, 8 samples (trim schematic) | | 40.51 uV (over the 30 uV row; 1 of 8 over) | ff 1.32 V 105 C, sample 8 |
+| Residual offset at the best code, 8 samples (trim schematic) | 21.9 uV (worst of 8 at tt) | 30.26 uV (over the 30 uV row), runs/offset_trimmed.md run 13 | ss 1.08 V 105 C, sample 4 |
+| Residual offset at the best code at ff 1.32 V 105 C, 8 samples (trim schematic) | | 40.52 uV (over the 30 uV row; 1 of 8 over) | ff 1.32 V 105 C, sample 8 |
 | Comparator offset sigma | 3.40 mV | | tt, 16 samples |
 | 128-bit mean error at -0.5, 0, +0.5 FS | 0 %FS | 0 %FS | every corner |
 | 128-bit mean with the integrator's residue | 0.030 %FS | 0.050 %FS | ss 1.08 V 105 C, +0.5 FS |
 | VDDA current, fast mode, converting | 21.0 uA | | tt |
 | Power-down current, every pin, CLK running | | 299.7 nA at trim code 511; code 511 was the worst of all 512 codes, and at split supplies 365.0 and 294.2 nA the worst of codes 255, 256 and 511, on commit 31a4743 (runs/ipd_codes.md) | ff 105 C, code 511 |
 | Wake to the first valid decision, fast mode | 1.52 us (falling edge), 2.02 us (rising edge) | 2.02 us at the CI corners; 4.01 us at ff 1.08 V 105 C, outside them (below) | tt, ss 1.08 V 105 C and -40 C, rising edge; ff 1.08 V 105 C, rising edge |
-| Discharge count against the model (kcount) | 1 count (K = 67 against 68) | 1 count | tt and ff -40 C (K = 107 against 108) |
+| Discharge count against the model (kcount) | 1 count (K = 67 against 68) | 1 count | tt; 0 at the other corners (K = 37, 73 and 107) |
 
 The output common mode settles within 2.1 mV of VCM at every corner (the wake bench's cm_static_mv). The wake
 row is met at ff -40 C on both edges and on every falling-edge release, and on the rising-edge releases at the

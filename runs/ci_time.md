@@ -403,3 +403,89 @@ too short to show a setting safe for a run of 132, as before. So every bench sta
 trtol 7, and trtol 25 is not used. What stays from this work: the voltage reference, which mended the four
 stops reproduced at reltol 1e-4, and mean128 runs through benches/deck_bench.py, which runs a stopped deck once
 more at reltol 5e-5 and trtol 7, as the trim and count benches do. The wake, idd and ipd decks have no such rerun.
+
+## The CI run of commit 514249b
+
+`.ci/run` on a clean clone with an empty HOME, 8 cores of the AMD EPYC of the section above, from 14:59:30 to
+15:56:57 UTC on 2026-12-27: 57.5 minutes in all, the spec check 54.6 minutes. Beside it ran, for its first
+three minutes, a `signoff run --only faults` of a copy, whose clean spec run took the 8 cores, and from 15:08 to
+15:30 two niced ngspice runs of a small fault configuration. Tabulated by `python3 runs/ci_time.py
+build/signoff/pavleak` in the clone:
+
+| Bench | Runs | Cycles a run | Run seconds, summed | Longest run, s | First start, min | Last end, min |
+|---|---|---|---|---|---|---|
+| mean128 | 12 | 129.5, after 2.5 in PD | 11812 | 1076 | 12.5 | 46.4 |
+| trim | 40 | 19, after 2.5 in PD | 5693 | 158 | 2.8 | 50.3 |
+| kcount | 4 | trim search 19 after 2.5 in PD; leak and threshold 8.5 after 1.5; count 6 + K after 1.5 | 3085 | 1050 | 35.7 | 54.6 |
+| wake_slow | 8 | 9 of 8 us, after 2.5 to 3 in PD | 1012 | 148 | 31.1 | 36.6 |
+| ota_step | 4 | 8 of 3.5 us, 3 us of the first in PD | 628 | 162 | 0.8 | 3.5 |
+| wake | 8 | 9, after 2.5 to 3 in PD | 572 | 78 | 28.7 | 32.2 |
+| drive_decode | 4 | ? | 491 | 131 | 51.0 | 53.3 |
+| ota_dc | 8 | ? | 463 | 75 | 0.0 | 1.3 |
+| trim_range | 12 | ? | 419 | 40 | 2.3 | 50.0 |
+| comp_offset | 16 | ? | 362 | 23 | 49.7 | 50.9 |
+| ota_loop | 8 | ? | 167 | 27 | 1.0 | 1.9 |
+| cm_loop | 8 | ? | 130 | 24 | 1.7 | 2.4 |
+| idd | 1 | 14, after 2.5 in PD | 111 | 111 | 35.2 | 37.1 |
+| flow | 1 | ? | 103 | 103 | 44.6 | 46.4 |
+| clk_gap | 5 | ? | 82 | 17 | 50.9 | 51.3 |
+| comp_delay | 4 | ? | 67 | 17 | 50.6 | 51.0 |
+| ipd | 3 | 12, all in PD | 31 | 12 | 35.5 | 51.4 |
+| trim_wake | 4 | ? | 12 | 3 | 49.5 | 49.7 |
+| sc_leak | 12 | ? | 6 | 1 | 49.7 | 49.7 |
+| sc_ron | 4 | ? | 3 | 1 | 49.7 | 49.7 |
+| logic_bench | 1 | ? | 0 | 0 | 44.6 | 44.6 |
+| logic_reset | 1 | ? | 0 | 0 | 44.6 | 44.6 |
+
+Summed run time 25249 s (421 min) over 168 runs; wall time of the spec check 54.6 min, from 15:00:17 to 15:54:52 UTC; last to finish: kcount.
+
+The benches and settings are those of the CI run of 4811f97 but for the voltage reference, the conversion
+bench's run through deck_bench, and the logic and flow benches,
+so the 421 run-minutes against 1040 there measure the machines: a run takes about 2.5 times as long on the
+2.0 GHz Xeon as on this EPYC (mean128 1076 s at the longest against 2818 s, trim 158 s against 425 s). No run
+stopped, so no deck ran twice. The spec check ended SIGNOFF FAIL: every conversion run ran through, but
+deck_bench read the deck's own measure error_pct_fs as an ngspice error line and voided all twelve (mended in
+31edfc9, benches/kcount.py, errors). The count bench's runs started 35.7 minutes in and its run at fast ended the
+check, as before (ci-packing).
+
+## The CI run of commit 31edfc9
+
+`.ci/run` on a clean clone with an empty HOME, on the same machine, from 15:59:48 to 16:54:05 UTC on 2026-12-27,
+with nothing else running beside it but edits of documents: 54.3 minutes in all and 51.1 minutes of spec check,
+exit 0. pavleak.toml ended SIGNOFF OPEN (33 of 39 spec items passed, every failing one pending; both planted
+faults caught, in 18 s), core.toml SIGNOFF PASS. Tabulated as above:
+
+| Bench | Runs | Cycles a run | Run seconds, summed | Longest run, s | First start, min | Last end, min |
+|---|---|---|---|---|---|---|
+| mean128 | 12 | 129.5, after 2.5 in PD | 11021 | 1011 | 10.6 | 42.4 |
+| trim | 40 | 19, after 2.5 in PD | 5285 | 141 | 1.8 | 46.1 |
+| kcount | 4 | trim search 19 after 2.5 in PD; leak and threshold 8.5 after 1.5; count 6 + K after 1.5 | 2967 | 1052 | 32.1 | 51.1 |
+| wake_slow | 8 | 9 of 8 us, after 2.5 to 3 in PD | 842 | 110 | 28.3 | 32.5 |
+| wake | 8 | 9, after 2.5 to 3 in PD | 566 | 83 | 25.9 | 29.2 |
+| drive_decode | 4 | ? | 510 | 138 | 46.7 | 49.2 |
+| ota_step | 4 | 8 of 3.5 us, 3 us of the first in PD | 464 | 122 | 0.4 | 2.5 |
+| trim_range | 12 | ? | 430 | 39 | 1.2 | 45.6 |
+| comp_offset | 16 | ? | 376 | 25 | 45.4 | 46.6 |
+| ota_dc | 8 | ? | 237 | 38 | 0.0 | 0.6 |
+| idd | 1 | 14, after 2.5 in PD | 98 | 98 | 31.9 | 33.6 |
+| cm_loop | 8 | ? | 96 | 17 | 0.9 | 1.4 |
+| flow | 1 | ? | 92 | 92 | 40.1 | 41.6 |
+| clk_gap | 5 | ? | 83 | 17 | 46.6 | 47.0 |
+| ota_loop | 8 | ? | 81 | 12 | 0.5 | 0.9 |
+| comp_delay | 4 | ? | 69 | 18 | 46.4 | 46.8 |
+| ipd | 3 | 12, all in PD | 31 | 11 | 31.9 | 47.1 |
+| trim_wake | 4 | ? | 13 | 3 | 45.2 | 45.3 |
+| sc_leak | 12 | ? | 6 | 1 | 45.3 | 45.4 |
+| sc_ron | 4 | ? | 3 | 1 | 45.3 | 45.3 |
+| logic_bench | 1 | ? | 0 | 0 | 40.1 | 40.1 |
+| logic_reset | 1 | ? | 0 | 0 | 40.1 | 40.1 |
+
+Summed run time 23272 s (388 min) over 168 runs; wall time of the spec check 51.1 min, from 16:00:32 to 16:51:37 UTC; last to finish: kcount.
+
+- No run stopped, so no deck ran twice. Every figure but the conversion rows, which the run of 514249b voided,
+  is the same as in that run.
+- The whole-modulator benches took 347 of the 388 run-minutes (89 %). The count bench's runs started 32.1
+  minutes in, once the rows before them had started, and its run at fast (1052 s) ended the check (ci-packing).
+- At 388 run-minutes the check could end near 49 minutes on 8 cores if packed longest first, so the 60 minutes
+  hold here with about 6 minutes to spare. On the 2.0 GHz Xeon of the earlier runs the same benches take about
+  2.5 times as long, and the CI would again take over two hours there.

@@ -217,3 +217,21 @@ measured at every corner yet. tt and slow have not been run with the shunt. Ever
 
 - Every run ran through at once, with no stop and no rerun, in 289 to 426 s a run.
 - slow sample 4 misses: codes 267 and 268 read -36.49 and +30.25 uV, a step of 66.7 uV, so no code lies nearer.
+
+## Run 13, the CI run of commit 31edfc9
+
+- Date: 2026-12-27, `.ci/run` on a clean clone with an empty HOME, 8 cores. The draws are those of run 12, since
+  the device order is unchanged. The rig's PMU reference became a voltage source (1 uA exactly, where 1 uA into
+  1 Mohm beside the 1 Tohm shunt gave 1 ppm less), which moved the residuals by up to 0.1 uV.
+
+| Corner | Residual of each sample (uV) | Largest |
+|---|---|---|
+| tt | 21.85, 3.26, 8.61, 17.03, 3.63, 10.21, 16.35, 6.83 | 21.85 (sample 1) |
+| slow | 15.41, 16.45, 2.95, 30.26, 4.80, 27.33, 5.60, 10.57 | 30.26 (sample 4) |
+| slow_cold | 11.28, 2.62, 0.21, 2.00, 6.17, 11.66, 5.11, 11.12 | 11.66 (sample 6) |
+| fast | 3.40, 12.07, 7.32, 10.83, 12.53, 11.05, 11.59, 9.21 | 12.53 (sample 5) |
+| ff 1.32 V 105 C (offset_trimmed_hot) | 19.26, 21.54, 21.80, 0.10, 11.38, 8.97, 14.88, 40.52 | 40.52 (sample 8) |
+
+- Every run ran through at once, with no stop and no rerun.
+- slow sample 4 misses: codes 267 and 268 read -36.48 and +30.26 uV, so no code lies nearer.
+- ff 105 C sample 8 misses: codes 250 and 251 read -44.71 and +40.52 uV.

@@ -69,3 +69,6 @@
   supply, current at once on the reference), and the ammeter moved to the supply side of that output, where
   no capacitance sits. Pin, pad and PMU output capacitance (1.5 pF) are one net. The figures of that rig are
   in the CI run named in the README.
+- Since 2026-12-27 pmuref is a 1 V voltage source that scales the rig's output law, so the node no longer
+  floats behind a weak element (the failure note on the gear stall at the mirror gate). The split-supply
+  conversion run of the crossings, which stopped at pmuref, has not been run again on it.
