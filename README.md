@@ -61,7 +61,7 @@ netlists each run used.
 The earlier CI runs and what each read are in runs/ci_time.md and runs/offset_trimmed.md. Until 4811f97 the bias,
 OTA, CMFB and SC network ran from Magic's unreduced netlists; on those, wake_fast at slow on a falling-edge
 release missed its first decision by one cycle (2.52 us, CI run of a951865), where the reduced ones pass it with
-ITRIM 0.71 mV off against its 0.74 mV window. The CI runs of 4811f97 and earlier were on a 2.0 GHz Xeon, where a
+ITRIM 0.71 mV off against its 0.74 mV window. The CI runs of a951865 to 4811f97 were on a 2.0 GHz Xeon, where a
 run takes about 2.5 times as long; the CI of 4811f97 took 143.8 minutes there.
 
 signoff/core.toml on the drawn leaves, in the same CI run (the trim's netlist reduced by layout/reduce.py, the

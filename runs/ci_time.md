@@ -489,3 +489,7 @@ Summed run time 23272 s (388 min) over 168 runs; wall time of the spec check 51.
 - At 388 run-minutes the check could end near 49 minutes on 8 cores if packed longest first, so the 60 minutes
   hold here with about 6 minutes to spare. On the 2.0 GHz Xeon of the earlier runs the same benches take about
   2.5 times as long, and the CI would again take over two hours there.
+
+The CI run of commit f1a6e9c (documents only since 31edfc9), on the same machine from 16:56:10 to 17:47:23 UTC
+with nothing beside it, took 51.2 minutes in all and 48.2 minutes of spec check (368 run-minutes), exit 0, with
+the same verdicts and every figure as in the run of 31edfc9.
